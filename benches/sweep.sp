@@ -37,7 +37,7 @@ foreach current 1n 2n 5n 10n 20n
   reset
   run
   let pwm = v(pwm)
-  wrdata sweep_$current.dat pwm
+  wrdata sweep_{$current}.dat pwm
 end
 .endc
 .end

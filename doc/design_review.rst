@@ -100,6 +100,18 @@ below holds for the plan as first written, and the plan was changed as listed.
      - When a block is drawn, top, sweep and noise instantiate the extracted netlists of
        every drawn cell, built in the same CI run.
      - not built yet (no layout), listed in signoff/pending
+   * - 13
+     - Every whole-macro transient at tt and ff_hot stops with "timestep too small" when a
+       comparator trips inside a long step. The kit's MOS model has no Newton limiting, so
+       the first iterate throws the Schmitt, latch and drive nets past the rails, and
+       ngspice retries the step from that iterate.
+     - serious
+     - Slower Schmitt loops (L = 4 um) and about 120 fF of HV gate capacitance on each
+       Schmitt output, latch node, set and rn, with itl4=500 and trtol=1 in the simulator
+       options. The bridges from the sequencer RTL to the kit's buffers switch in 5 ns.
+     - rows function and function_typical at each corner, duty_error_mismatch over 30
+       samples, calibration_transistors, and the sweep, states and nodes testbenches at
+       each corner
 
 One note from the first review, that the moving node on the diode side of the pair makes
 the comparator's resting output level follow the node, was checked and not taken. With

@@ -110,8 +110,50 @@ Transient runs stop with "timestep too small" at state changes
     integration method, the solver, rshunt and the impact-ionisation, gate-current and
     GIDL switches of the model changed nothing, and why any change of circuit, current or
     step moves the failure to another edge. A 5 ns step limit passed three runs of four at
-    five to ten times the CPU time. The case is open: it needs the simulator to restore
-    the last accepted solution before a retry, or limiting in the model.
+    five to ten times the CPU time. The next entry gives the changes that let the whole
+    macro run.
+
+Schmitt and latch flips that Newton could not follow
+    An iterate probe (a zero-current Verilog-A device that prints its node at every model
+    evaluation) showed one pattern at every stop of the top testbench. A slow input, the
+    t_hold ramp into its inverter or x into a Schmitt trigger, crosses its threshold inside
+    a step of 100 to 300 ns. The first Newton iterate then throws the next nodes several
+    volts past a rail (d1b to -4.3 V, the Schmitt output to 12 V). A stack node of the
+    latch or of the Schmitt trigger is left forward-biased into its well, and Newton walks
+    it back by about 30 mV an iteration. The step runs out of iterations, and the retry
+    from that iterate ends in NaN. The baseline stopped in the supply ramp at 7.05 us at
+    tt. We judged each change by whole top runs at 5 nA and kept all three.
+
+    - Slower loops built from real devices: the six Schmitt loop devices at L = 4 um,
+      the schmitt_p input device at L = 10 um, and about 120 fF of HV gate capacitance
+      on each Schmitt output, on both nodes of each latch, and on set and rn. Five of
+      nine runs completed (ss_cold, ff_hot, one ff_hot sample and two of five tt
+      samples). tt stopped at 6.92 ms as C fell past C_lo.
+    - itl4=500, so that Newton can walk a node back from past a rail. tt, ff_hot and
+      four of eight tt samples completed. One sample completed with a false cycle, in
+      which phi_n opened twice in three cycles and the duty error read 10.4 points.
+    - trtol=1, which keeps the step short where a node starts to bend, so that a flip
+      is followed over several steps. All 36 runs completed (tt, ss_cold, ff_hot, the 30
+      tt samples of duty_error_mismatch and three ff_hot samples), at 105 to 230 s of
+      CPU each. The same options on the first-cut circuit still stopped tt at 3.54 ms.
+
+    As a reference we ran eight tt samples with itl4=500 and a 75 ns maximum step. Seven
+    completed and one stopped in the supply ramp. The trtol=1 runs agree with them
+    within 0.002 point of duty and 0.003 mV on A at the start of T_u, and the false
+    cycle is gone in both, so it was made by the coarse step. These runs used scratch
+    decks outside CI. The same changes made the nodes testbench run to its end at tt
+    and ff_hot, where it stopped before.
+
+Calibration run stops where cal_u rises
+    With the changes above the cal testbench still stopped at 430.3 us, in the step after
+    the sequencer's first cal_u edge. That step was 4.2 ns long. The iterate probe showed
+    the kit's buffer, the kit's level shifter (a cross-coupled pair) and the calcap decode
+    cycling through the same iterates until the step failed. Two HV inverters of L = 10 um
+    with 120 fF loads in front of the decode did not help (the run stopped at 430.1 us).
+    The bridges between the sequencer RTL and the kit's buffers switched in 0.2 ns, so the
+    whole chain flipped inside one step. With 5 ns bridge edges ngspice follows the
+    buffer over several steps, and the cal run completes at tt with code 676, 0.98% from
+    the bench ratio. The buffers still give the level shifters a real edge.
 
 Soft clamp inside the model makes convergence worse
     Compressing the terminal voltages above 6 V inside a scratch copy of the model lowered

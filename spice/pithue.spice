@@ -25,7 +25,10 @@ abridge_out [cal_u_logic cal_l_logic code9_logic code8_logic code7_logic code6_l
 * before the output sends Icarus back in time. A delay above the largest time step of
 * the cal testbench (0.5 us) avoids the cut, and only moves every output 1 us later.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pithue_seq.vvp"] delay=1u
-.model core_output dac_bridge out_low=0 out_high={vdd_core} t_rise=0.2n t_fall=0.2n
+* The bridges' edges take 5 ns, so ngspice follows each buffer's and level shifter's flip
+* over several steps. With 0.2 ns edges the whole chain switched inside one step and the
+* cal run stopped at the first cal_u edge. The kit's buffers restore a real edge.
+.model core_output dac_bridge out_low=0 out_high={vdd_core} t_rise=5n t_fall=5n
 
 * OUTPUT BUFFERS
 xbuf_cal_u cal_u cal_u_in vdd_core vss sg13g2_buf_1

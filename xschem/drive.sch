@@ -223,3 +223,26 @@ C {devices/lab_pin.sym} 2080 680 0 0 {name=l122 lab=p}
 C {devices/lab_pin.sym} 2120 710 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 2120 680 0 0 {name=l124 lab=vss}
 T {logic size} 2140 670 0 0 0.2 0.2 {}
+T {LATCH INPUT LOADS} 2100 -260 0 0 0.25 0.25 {}
+T {gate capacitance near 120 fF on set and rn,
+so the latch inputs move in tens of ns} 2200 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -180 0 0 {name=MCPS l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -210 0 0 {name=lmcpsd lab=vdd}
+C {devices/lab_pin.sym} 2080 -180 0 0 {name=lmcpsg lab=set}
+C {devices/lab_pin.sym} 2120 -150 0 0 {name=lmcpss lab=vdd}
+C {devices/lab_pin.sym} 2120 -180 0 0 {name=lmcpsb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -20 0 0 {name=MCNS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -50 0 0 {name=lmcnsd lab=vss}
+C {devices/lab_pin.sym} 2080 -20 0 0 {name=lmcnsg lab=set}
+C {devices/lab_pin.sym} 2120 10 0 0 {name=lmcnss lab=vss}
+C {devices/lab_pin.sym} 2120 -20 0 0 {name=lmcnsb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -180 0 0 {name=MCPR l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -210 0 0 {name=lmcprd lab=vdd}
+C {devices/lab_pin.sym} 2280 -180 0 0 {name=lmcprg lab=rn}
+C {devices/lab_pin.sym} 2320 -150 0 0 {name=lmcprs lab=vdd}
+C {devices/lab_pin.sym} 2320 -180 0 0 {name=lmcprb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -20 0 0 {name=MCNR l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -50 0 0 {name=lmcnrd lab=vss}
+C {devices/lab_pin.sym} 2280 -20 0 0 {name=lmcnrg lab=rn}
+C {devices/lab_pin.sym} 2320 10 0 0 {name=lmcnrs lab=vss}
+C {devices/lab_pin.sym} 2320 -20 0 0 {name=lmcnrb lab=vss}

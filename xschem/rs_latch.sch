@@ -86,3 +86,28 @@ C {devices/lab_pin.sym} 780 240 0 0 {name=l46 lab=sb}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 820 240 0 0 {name=l48 lab=vss}
 T {series pair, doubled width} 840 230 0 0 0.2 0.2 {}
+T {STATE NODE LOADS} 1100 -160 0 0 0.25 0.25 {}
+T {gate capacitance near 120 fF on q and qb,
+so a flip takes tens of ns and a Newton
+solve cannot land on the other state
+inside one time step} 1200 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -80 0 0 {name=MCPQ l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -110 0 0 {name=lmcpqd lab=vdd}
+C {devices/lab_pin.sym} 1080 -80 0 0 {name=lmcpqg lab=q}
+C {devices/lab_pin.sym} 1120 -50 0 0 {name=lmcpqs lab=vdd}
+C {devices/lab_pin.sym} 1120 -80 0 0 {name=lmcpqb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 80 0 0 {name=MCNQ l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 50 0 0 {name=lmcnqd lab=vss}
+C {devices/lab_pin.sym} 1080 80 0 0 {name=lmcnqg lab=q}
+C {devices/lab_pin.sym} 1120 110 0 0 {name=lmcnqs lab=vss}
+C {devices/lab_pin.sym} 1120 80 0 0 {name=lmcnqb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -80 0 0 {name=MCPQB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -110 0 0 {name=lmcpqbd lab=vdd}
+C {devices/lab_pin.sym} 1280 -80 0 0 {name=lmcpqbg lab=qb}
+C {devices/lab_pin.sym} 1320 -50 0 0 {name=lmcpqbs lab=vdd}
+C {devices/lab_pin.sym} 1320 -80 0 0 {name=lmcpqbb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 80 0 0 {name=MCNQB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 50 0 0 {name=lmcnqbd lab=vss}
+C {devices/lab_pin.sym} 1280 80 0 0 {name=lmcnqbg lab=qb}
+C {devices/lab_pin.sym} 1320 110 0 0 {name=lmcnqbs lab=vss}
+C {devices/lab_pin.sym} 1320 80 0 0 {name=lmcnqbb lab=vss}
