@@ -31,37 +31,46 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 ## Results
 
 Every figure comes from a schematic simulation with junction areas and estimated wire
-loads, because no block is drawn yet. The figures are from the `.ci/run` of commit 7c4c6ac
-(one whole `signoff run signoff/pithue.toml`), and the sequencer figure from its Icarus run
-of the RTL. A figure marked * comes from the first part of a nodes run that ngspice stopped
-later, so signoff did not judge it.
+loads, because no block is drawn yet. The figures are from `signoff sim signoff/pithue.toml
+BENCH --corner CORNER --samples 0` runs of commit 2819426, one testbench and corner at a
+time, and the sequencer figure from its Icarus run of the RTL. The mismatch figure comes
+from the 30 tt samples of the top deck as signoff builds it, run by hand with the same
+seeds (1 to 30).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
+| Complete cycles at 5 nA | at least 3 | 5 | 4 | 5 | top, schematic |
+| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.27 | top, schematic |
+| Duty error over 30 samples (points) | at most 1.0 | 0.13 to 0.36 | | | top, schematic |
+| Supply current at 5 nA (uA) | at most 24 at tt | 4.90 | 3.42 | 8.23 | top, schematic |
+| Period at 5 nA (us) | | 1526 | 1389 | 1663 | top, schematic |
+| A at the start of T_u (mV) | | 1.24 | 1.07 | 1.41 | top, schematic |
+| C below vdd at the start of T_u (mV) | | 0.62 | 0.63 | 0.64 | top, schematic |
+| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.032 | 0.039 | 0.056 | sweep, schematic |
+| Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, schematic |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 0.98 | | | cal, schematic |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
-| A_hi comparator input noise (uV rms) | at most 300 | 111 | 103 | 122 | noise, schematic |
-| C_lo comparator input noise (uV rms) | at most 300 | 72 | 65 | 84 | noise, schematic |
-| Reset comparator input noise (uV rms) | at most 300 | 160 | 147 | 172 | noise, schematic |
-| Complete cycles at 5 nA | at least 3 | not measured | 5 | not measured | top, schematic |
-| Duty error at 5 nA (points) | at most 1.0 | not measured | 0.28 | not measured | top, schematic |
-| Supply current at 5 nA (uA) | at most 24 at tt | not measured | 3.42 | not measured | top, schematic |
-| A at the start of T_u (mV) | | not measured | 0.84 | not measured | top, schematic |
-| Charge added to A over its swing (fF) | at most 20 | 12.3* | 12.4 | 12.3* | nodes, schematic |
-| Charge added to C over its swing (fF) | at most 15 | not measured | 13.5 | not measured | nodes, schematic |
-| Leakage into A at 70 C (pA) | at most 2 | 1.84 | 1.28 | 7.25* (missed) | nodes, schematic |
-| Leakage into C at 70 C (pA) | at most 2 | 0.76 | 1.12 | not measured | nodes, schematic |
+| A_hi comparator input noise (uV rms) | at most 300 | 110 | 104 | 123 | noise, schematic |
+| C_lo comparator input noise (uV rms) | at most 300 | 59 | 55 | 67 | noise, schematic |
+| Reset comparator input noise (uV rms) | at most 300 | 154 | 145 | 170 | noise, schematic |
+| Charge added to A over its swing (fF) | at most 20 | 12.3 | 12.4 | 12.3 | nodes, schematic |
+| Charge added to C over its swing (fF) | at most 15 | 13.0 | 13.5 | 12.7 | nodes, schematic |
+| Leakage into A at 70 C (pA) | at most 2 | 1.84 | 1.28 | 7.25 (missed) | nodes, schematic |
+| Leakage into C at 70 C (pA) | at most 2 | 0.76 | 1.12 | 1.14 | nodes, schematic |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
-At ss_cold the whole macro started from the supply ramp and ran five PWM cycles at 5 nA per
-diode, with a duty cycle of 43.14% against the bench-implied 42.86% and a period of 1.39 ms.
-The other runs of the whole core (top at tt and ff_hot and every mismatch sample, sweep,
-states and cal) stop in ngspice with "timestep too small" at a state change, and so do some
-nodes runs as the comparators switch. The kit's transistor model has no Newton limiting, and
-ngspice retries a rejected step from a NaN iterate. doc/failures.rst describes the cause
-and what was tried, and signoff/pending lists every row that this leaves open.
+The whole macro starts from the supply ramp and cycles at every corner and in every
+sample. At tt the duty cycle is 43.13% against the bench-implied 42.86%. The cal run at
+20 nA gives code 676 against 683 for the bench ratio of 1.333, with done and valid high.
+In that run A starts T_u at 0.20 mV, -1.74 mV and -1.15 mV in sets 1, 2 and 3, and the
+capacitor plates stay between -0.07 V and 3.42 V.
 
-One whole `.ci/run` takes 11 minutes of wall time on 8 cores (69 CPU-minutes), most of it
-in runs that ngspice stops early. It will grow when those runs go to the end.
+The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
+Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
+channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, and the
+bridges from the sequencer RTL switch in 5 ns. doc/failures.rst gives the attempts and
+their outcomes. The leakage into A at ff_hot is still over its limit, and signoff/pending
+lists it with every other open item.
 
 ## Ports
 
