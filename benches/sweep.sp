@@ -13,6 +13,13 @@ vvdd vdd_in 0 pwl 0 0 10u {vdd}
 rvdd vdd_in vdd 2
 vvdd_core vdd_core_in 0 pwl 0 0 10u {vdd_core}
 rvdd_core vdd_core_in vdd_core 2
+
+* STEP LIMIT DURING THE RAMP
+* This source drives only its own resistor. Its edges make ngspice step every few ns for
+* the first 10 us, because the latches and the drive settle during the ramp with every
+* device weak, and longer steps stopped ngspice there.
+vsteps steps 0 pulse 0 1 0 1n 1n 4n 10n 1000
+rsteps steps 0 1k
 rcal_u cal_u 0 2k
 rcal_l cal_l 0 2k
 
@@ -20,7 +27,9 @@ xcore vdd vdd_core 0 a c cal_u cal_l pwm pithue_core
 xdiode a c 0 photodiode cu={cu} cl={cl} iu={iph} il={iph}
 cload pwm 0 5f
 
-.tran 20n {tstop} 0 {period / 3000}
+* Steps stay within 300 ns, as in the top testbench at 5 nA. At 1 nA, steps of 2.5 us put
+* a Schmitt flip inside one step and ngspice stopped.
+.tran 20n {tstop} 0 {min(period / 3000, 300n)}
 .save v(pwm)
 
 .control

@@ -144,6 +144,23 @@ Schmitt and latch flips that Newton could not follow
     decks outside CI. The same changes made the nodes testbench run to its end at tt
     and ff_hot, where it stopped before.
 
+Stops during the supply ramp
+    The first CI run with the changes above lost one of the 30 tt samples (sample 23)
+    at 5.03 us, with vdd near 1.65 V. There the N latch, the short's NOR and the phi_n
+    buffer settle with every device weak, and steps of 26 ns let the first iterate throw
+    the NOR's stack node to 10.6 V. A source in the top, sweep and cal testbenches that
+    drives only its own resistor now puts an edge every few ns into the first 10 us, so
+    ngspice steps finely while the supplies ramp. Sample 23 then completes with a duty
+    error of 0.27 point. A 1000-point supply ramp did the same.
+
+Sweep stops at 1 nA
+    With the ramp source in place the sweep testbench stopped in its 1 nA run at tt
+    (0.76 ms) and at ss_cold (1.41 ms), as the A_hi Schmitt trigger flipped inside one
+    step. The step limit was period/3000, which is 2.5 us at 1 nA against 300 ns in the
+    top testbench at 5 nA. The sweep now holds its steps within 300 ns at every current,
+    and the 1 nA and 2 nA runs complete at tt and ss_cold, at about three times the CPU
+    time.
+
 Calibration run stops where cal_u rises
     With the changes above the cal testbench still stopped at 430.3 us, in the step after
     the sequencer's first cal_u edge. That step was 4.2 ns long. The iterate probe showed

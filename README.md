@@ -67,8 +67,9 @@ capacitor plates stay between -0.07 V and 3.42 V.
 
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
-channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, and the
-bridges from the sequencer RTL switch in 5 ns. doc/failures.rst gives the attempts and
+channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
+bridges from the sequencer RTL switch in 5 ns, and the testbenches step every few ns while
+the supplies ramp. doc/failures.rst gives the attempts and
 their outcomes. The leakage into A at ff_hot is still over its limit, and signoff/pending
 lists it with every other open item.
 
