@@ -150,16 +150,18 @@ Stops during the supply ramp
     buffer settle with every device weak, and steps of 26 ns let the first iterate throw
     the NOR's stack node to 10.6 V. A source in the top, sweep and cal testbenches that
     drives only its own resistor now puts an edge every few ns into the first 10 us, so
-    ngspice steps finely while the supplies ramp. Sample 23 then completes with a duty
-    error of 0.27 point. A 1000-point supply ramp did the same.
+    ngspice steps finely while the supplies ramp. In a scratch copy of the CI deck, sample
+    23 then completes with a duty error of 0.27 point. A 1000-point supply ramp did the
+    same.
 
 Sweep stops at 1 nA
     With the ramp source in place the sweep testbench stopped in its 1 nA run at tt
     (0.76 ms) and at ss_cold (1.41 ms), as the A_hi Schmitt trigger flipped inside one
     step. The step limit was period/3000, which is 2.5 us at 1 nA against 300 ns in the
-    top testbench at 5 nA. The sweep now holds its steps within 300 ns at every current,
-    and the 1 nA and 2 nA runs complete at tt and ss_cold, at about three times the CPU
-    time.
+    top testbench at 5 nA. The sweep now holds its steps within 300 ns at every current.
+    In scratch copies of the signoff deck the 1 nA and 2 nA runs then complete at tt and
+    ss_cold, at about three times the CPU time, and the CI run of commit 81d071d
+    completes every current at every corner.
 
 Calibration run stops where cal_u rises
     With the changes above the cal testbench still stopped at 430.3 us, in the step after
@@ -170,7 +172,8 @@ Calibration run stops where cal_u rises
     The bridges between the sequencer RTL and the kit's buffers switched in 0.2 ns, so the
     whole chain flipped inside one step. With 5 ns bridge edges ngspice follows the
     buffer over several steps, and the cal run completes at tt with code 676, 0.98% from
-    the bench ratio. The buffers still give the level shifters a real edge.
+    the bench ratio (signoff sim of commit 2819426). The buffers still give the level
+    shifters a real edge.
 
 Soft clamp inside the model makes convergence worse
     Compressing the terminal voltages above 6 V inside a scratch copy of the model lowered

@@ -31,11 +31,9 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 ## Results
 
 Every figure comes from a schematic simulation with junction areas and estimated wire
-loads, because no block is drawn yet. The figures are from `signoff sim signoff/pithue.toml
-BENCH --corner CORNER --samples 0` runs of commit 2819426, one testbench and corner at a
-time, and the sequencer figure from its Icarus run of the RTL. The mismatch figure comes
-from the 30 tt samples of the top deck as signoff builds it, run by hand with the same
-seeds (1 to 30).
+loads, because no block is drawn yet. The figures are from the `.ci/run` of commit 81d071d
+(one whole `signoff run signoff/pithue.toml`), and the sequencer figure from its Icarus run
+of the RTL.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -46,9 +44,9 @@ seeds (1 to 30).
 | Period at 5 nA (us) | | 1526 | 1389 | 1663 | top, schematic |
 | A at the start of T_u (mV) | | 1.24 | 1.07 | 1.41 | top, schematic |
 | C below vdd at the start of T_u (mV) | | 0.62 | 0.63 | 0.64 | top, schematic |
-| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.032 | 0.039 | 0.056 | sweep, schematic |
+| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.020 | 0.039 | 0.039 | sweep, schematic |
 | Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, schematic |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 0.98 | | | cal, schematic |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 0.54 | | | cal, schematic |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
 | A_hi comparator input noise (uV rms) | at most 300 | 110 | 104 | 123 | noise, schematic |
 | C_lo comparator input noise (uV rms) | at most 300 | 59 | 55 | 67 | noise, schematic |
@@ -61,17 +59,22 @@ seeds (1 to 30).
 
 The whole macro starts from the supply ramp and cycles at every corner and in every
 sample. At tt the duty cycle is 43.13% against the bench-implied 42.86%. The cal run at
-20 nA gives code 676 against 683 for the bench ratio of 1.333, with done and valid high.
-In that run A starts T_u at 0.20 mV, -1.74 mV and -1.15 mV in sets 1, 2 and 3, and the
-capacitor plates stay between -0.07 V and 3.42 V.
+20 nA gives code 679 against 683 for the bench ratio of 1.333, with done and valid high.
+In that run A starts T_u at 0.20 mV, -1.66 mV and 0.21 mV in sets 1, 2 and 3, and the
+capacitor plates stay between -0.07 V and 3.42 V. The cal testbench runs at tt only, as
+the row asks. A cal run at ff_hot, made once outside CI, stopped in ngspice at 0.41 ms.
 
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
 bridges from the sequencer RTL switch in 5 ns, and the testbenches step every few ns while
-the supplies ramp. doc/failures.rst gives the attempts and
-their outcomes. The leakage into A at ff_hot is still over its limit, and signoff/pending
-lists it with every other open item.
+the supplies ramp. doc/failures.rst gives the attempts and their outcomes. The leakage
+into A at ff_hot is still over its limit, and signoff/pending lists it with every other
+open item.
+
+One whole `.ci/run` of commit 81d071d took 31 minutes of wall time on 8 cores. The
+longest single run is the sweep at ss_cold, whose steps are held within 300 ns at every
+photocurrent.
 
 ## Ports
 
