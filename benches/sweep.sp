@@ -15,11 +15,7 @@ vvdd_core vdd_core_in 0 pwl 0 0 10u {vdd_core}
 rvdd_core vdd_core_in vdd_core 2
 
 * STEP LIMIT DURING THE RAMP
-* This source drives only its own resistor. Its edges make ngspice step every few ns for
-* the first 10 us, because the latches and the drive settle during the ramp with every
-* device weak, and longer steps stopped ngspice there.
-vsteps steps 0 pulse 0 1 0 1n 1n 4n 10n 1000
-rsteps steps 0 1k
+.include $ROOT/benches/ramp_steps.spice
 rcal_u cal_u 0 2k
 rcal_l cal_l 0 2k
 

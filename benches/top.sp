@@ -16,11 +16,7 @@ vvdd_core vdd_core_in 0 pwl 0 0 10u {vdd_core}
 rvdd_core vdd_core_in vdd_core 2
 
 * STEP LIMIT DURING THE RAMP
-* This source drives only its own resistor. Its edges make ngspice step every few ns for
-* the first 10 us, because the latches and the drive settle during the ramp with every
-* device weak, and longer steps stopped ngspice there.
-vsteps steps 0 pulse 0 1 0 1n 1n 4n 10n 1000
-rsteps steps 0 1k
+.include $ROOT/benches/ramp_steps.spice
 
 * SEQUENCER OUTPUTS HELD LOW
 * rst_n stays low in this bench, so cal_u and cal_l sit at vss behind the buffers' output resistance.
