@@ -133,9 +133,11 @@ Schmitt and latch flips that Newton could not follow
       four of eight tt samples completed. One sample completed with a false cycle, in
       which phi_n opened twice in three cycles and the duty error read 10.4 points.
     - trtol=1, which keeps the step short where a node starts to bend, so that a flip
-      is followed over several steps. All 36 runs completed (tt, ss_cold, ff_hot, the 30
-      tt samples of duty_error_mismatch and three ff_hot samples), at 105 to 230 s of
-      CPU each. The same options on the first-cut circuit still stopped tt at 3.54 ms.
+      is followed over several steps. All 36 runs completed (tt, ss_cold, ff_hot, 30 tt
+      and three ff_hot mismatch samples), at 105 to 230 s of CPU each. The scratch decks
+      list the devices in another order than signoff's, so their draws are not those of
+      duty_error_mismatch (see the next entry). The same options on the first-cut
+      circuit still stopped tt at 3.54 ms.
 
     As a reference we ran eight tt samples with itl4=500 and a 75 ns maximum step. Seven
     completed and one stopped in the supply ramp. The trtol=1 runs agree with them

@@ -62,7 +62,8 @@ sample. At tt the duty cycle is 43.13% against the bench-implied 42.86%. The cal
 20 nA gives code 679 against 683 for the bench ratio of 1.333, with done and valid high.
 In that run A starts T_u at 0.20 mV, -1.66 mV and 0.21 mV in sets 1, 2 and 3, and the
 capacitor plates stay between -0.07 V and 3.42 V. The cal testbench runs at tt only, as
-the row asks. A cal run at ff_hot, made once outside CI, stopped in ngspice at 0.41 ms.
+the row asks. A cal run at ff_hot, made once outside CI with `signoff sim` on the cal
+deck of commit 81d071d, stopped in ngspice at 0.41 ms.
 
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
