@@ -7,6 +7,8 @@ PITHUE top testbench, whole macro from power-up at 5 nA per diode
 * one power-up cycle, one discarded and three measured, and a quarter cycle to spare
 .param period={(cu + cl) * 43 / 66 * vdd / iph}
 .param tstop={5.25 * period}
+* max_step > 0 replaces the usual step, for the fine-step reference
+.param max_step=0
 .csparam cu_v={cu} cl_v={cl} iph_v={iph} vdd_v={vdd} vdd_core_v={vdd_core}
 
 * SUPPLIES, 10 US RAMP
@@ -28,7 +30,7 @@ xcore vdd vdd_core 0 a c cal_u cal_l pwm pithue_core
 xdiode a c 0 photodiode cu={cu} cl={cl} iu={iph} il={iph}
 cload pwm 0 5f
 
-.tran 20n {tstop} 0 {period / 5000}
+.tran 20n {tstop} 0 {max_step > 0 ? max_step : period / 5000}
 .save v(pwm) v(a) v(c) v(vdd) v(xcore.phi_n) i(vvdd) i(vvdd_core)
 
 .control

@@ -30,6 +30,9 @@ set duty [waveform::duty $cycles 1 3]
 puts [format "duty_pct = %.4f" [expr {100.0 * $duty}]]
 puts [format "duty_ideal_pct = %.4f" [expr {100.0 * $ideal}]]
 puts [format "duty_error_pt = %.4f" [expr {abs(100.0 * ($duty - $ideal))}]]
+for {set index 1} {$index <= 3} {incr index} {
+    puts [format "duty_cycle${index}_pct = %.4f" [expr {100.0 * [waveform::duty $cycles $index 1]}]]
+}
 
 set start [lindex $cycles 1 0]
 set stop [lindex $cycles 3 2]
@@ -56,7 +59,10 @@ foreach opening [waveform::crossings $times [waveform::column $table phi_n] $thr
     if {$opening < $start || $opening > $stop} continue
     incr openings
     set deficit [expr {[waveform::value_at $times $supply $opening] - [waveform::value_at $times $node_c $opening]}]
-    set worst_a [expr {max($worst_a, abs([waveform::value_at $times $node_a $opening]))}]
+    set level_a [waveform::value_at $times $node_a $opening]
+    puts [format "a_start_cycle${openings}_mv = %.4f" [expr {1e3 * $level_a}]]
+    puts [format "c_start_cycle${openings}_mv = %.4f" [expr {1e3 * $deficit}]]
+    set worst_a [expr {max($worst_a, abs($level_a))}]
     set worst_c [expr {max($worst_c, abs($deficit))}]
 }
 if {$openings != 3} {
