@@ -25,13 +25,11 @@ rsh sh_in sh 1k
 vsh_b sh_b_in 0 {(1 - sh_level) * vdd}
 rsh_b sh_b_in sh_b 1k
 
-.csparam vdd_value={vdd}
-
 .control
 set num_threads=1
 
 * A IN T_U, SHORT OFF
-let leak_a_pa = 0
+set leaks_a = ( )
 foreach level 0 0.3 0.6
   alterparam a_level=$level
   alterparam c_level=1
@@ -40,15 +38,13 @@ foreach level 0 0.3 0.6
   op
   let leak = 1e12 * abs(i(va))
   echo "leak_a at $level vdd (pA): $&leak"
-  if leak > leak_a_pa
-    let leak_a_pa = leak
-  end
+  set leaks_a = ( $leaks_a $&leak )
 end
 
 * C IN T_L, A DRIVEN WITH C
 * The short is on in T_l, so A and C are one node and both currents count. The short
 * off is run too, because its gate edges leak differently.
-let leak_c_pa = 0
+set leaks_c = ( )
 foreach short 1 0
   foreach level 0.95 0.7 0.4
     alterparam a_level=$level
@@ -58,23 +54,24 @@ foreach short 1 0
     op
     let leak = 1e12 * abs(i(va) + i(vc))
     echo "leak_c at $level vdd, sh $short (pA): $&leak"
-    if leak > leak_c_pa
-      let leak_c_pa = leak
-    end
+    set leaks_c = ( $leaks_c $&leak )
   end
 end
 
 * SHORT ON-RESISTANCE
 * 10 mV across the short, centred on 2.5 V.
-let centre = 2.5 / vdd_value
-alterparam a_level=$&centre
-alterparam c_level=$&centre
 alterparam sh_level=1
 reset
 alter va dc = 2.495
 alter vc dc = 2.505
 op
 let short_ron_kohm = 1e-3 * (v(c) - v(a)) / abs(i(vc))
+
+* WORST CASES
+compose leaks_a values $leaks_a
+compose leaks_c values $leaks_c
+let leak_a_pa = vecmax(leaks_a)
+let leak_c_pa = vecmax(leaks_c)
 
 print leak_a_pa
 print leak_c_pa
