@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout seqtest test tcltest signoff top clean
+.PHONY: all netlist rtl layout pictures seqtest test tcltest signoff top reference crossings clean
 
 all: netlist rtl layout
 
@@ -32,6 +32,16 @@ build/gds/%.gds: layout/%.tcl
 	  < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat build/gds/$*.log; exit 1; }
 
+# Pictures of the drawn blocks for the documents, committed as doc/layout/CELL.png
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+pictures: $(GDS)
+	@mkdir -p doc/layout
+	for gds in $(GDS); do \
+	  klayout -zz -r scripts/layout_png.py -rd gds=$$gds -rd lyp=$(LYP) \
+	    -rd png=doc/layout/$$(basename $$gds .gds).png || exit 1; \
+	done
+
 # SEQUENCER
 # The d_cosim view that the cal testbench loads, and the sequencer's own Icarus testbench
 SEQ_RTL := rtl/pithue_seq.sv
@@ -51,6 +61,27 @@ seqtest: build/rtl/pithue_seq_tb.vvp
 
 top: all
 	signoff sim signoff/pithue.toml top --corner tt
+
+# FINE-STEP REFERENCE
+# The top testbench at a 5 ns step and at its usual step, at each corner, outside
+# CI. Each run prints every measured cycle's duty and A and C at the start of T_u.
+REFERENCE_CORNERS := tt,ss_cold,ff_hot
+
+reference: all
+	signoff sim reference/fine.toml top_fine --corner $(REFERENCE_CORNERS) --samples 0 \
+	  --at max_step=5n --out build/reference/fine -j 3
+	signoff sim signoff/pithue.toml top --corner $(REFERENCE_CORNERS) --samples 0 \
+	  --out build/reference/usual -j 3
+
+# CROSSINGS
+# The shortest testbenches of the blocks at the crossings of the ranges, outside CI.
+# ss_cold is slow and cold at 3.0 V.
+CROSSING_CORNERS := ss_cold,ss_hot_high,ff_hot_low,tt_passives_wcs,tt_passives_bcs
+
+crossings: all
+	-signoff sim reference/crossings.toml startup noise reset nodes --corner $(CROSSING_CORNERS) \
+	  --samples 0 --out build/crossings -j 4
+	tclsh scripts/crossings.tcl build/crossings/spec/values.csv doc/crossings.rst
 
 tcltest:
 	tclsh tests/all.tcl

@@ -62,9 +62,11 @@ alterparam part=2
 reset
 run
 meas tran charge_c integ i(vc) from=20u to=120u
-meas tran leak_c1 find i(vc) at=159u
-meas tran leak_c2 find i(vc) at=199u
-meas tran leak_c3 find i(vc) at=239u
+* In T_l A is shorted to C, so the leakage is the sum of the currents into both.
+let i_ac = i(va) + i(vc)
+meas tran leak_c1 find i_ac at=159u
+meas tran leak_c2 find i_ac at=199u
+meas tran leak_c3 find i_ac at=239u
 let c_c_ff = charge_c / c_swing * 1e15
 let leak_c_pa = abs(leak_c1) * 1e12
 if abs(leak_c2) * 1e12 > leak_c_pa

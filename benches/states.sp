@@ -9,7 +9,9 @@ PITHUE states testbench, each latch state forced at the start, 20 nA per diode
 .csparam cu_v={cu} cl_v={cl} iph_v={iph} vdd_v={vdd} vdd_core_v={vdd_core} period_v={period}
 
 * STARTING STATE
-* N and P latch levels, and A and C; the fourth state (N high, P low) starts with C high.
+* N and P latch levels, and A and C. The fourth state (N high, P low) starts with C
+* at half the supply, so that its own exit through C_lo is simulated, and once more
+* with C at vdd, where it becomes T_l within nanoseconds.
 .param n0=1 p0=1 a0=0 c0=0.5
 .ic v(xcore.n)={n0 * vdd} v(xcore.nb)={(1 - n0) * vdd}
 .ic v(xcore.p)={p0 * vdd} v(xcore.pb)={(1 - p0) * vdd}
@@ -78,12 +80,20 @@ wrdata states_tl.dat pwm a c
 alterparam n0=1
 alterparam p0=0
 alterparam a0=0
-alterparam c0=1
+alterparam c0=0.5
 reset
 run
 let pwm = v(pwm)
 let a = v(a)
 let c = v(c)
 wrdata states_fourth.dat pwm a c
+
+alterparam c0=1
+reset
+run
+let pwm = v(pwm)
+let a = v(a)
+let c = v(c)
+wrdata states_fourth_high.dat pwm a c
 .endc
 .end

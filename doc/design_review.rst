@@ -117,3 +117,82 @@ below holds for the plan as first written, and the plan was changed as listed.
 One note from the first review, that the moving node on the diode side of the pair makes
 the comparator's resting output level follow the node, was checked and not taken. With
 the tap on the output-side device the resting level is set by the tap.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was read the same way: every leaf netlist with its
+sizing notes, the levels above, the sequencer RTL, every testbench and one CI run's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Whole-macro transients stop in ngspice at tt and ff_hot (case 13 above).
+     - serious
+     - As in case 13. The whole macro now cycles at every corner and in 30 samples with
+       the usual step. A fine-step reference of the top testbench (``make reference``,
+       5 ns step) runs outside CI.
+     - rows function, duty_error and duty_error_mismatch; ``make reference``
+   * - 11
+     - Leakage into A at ff_hot and 70 C is 7.25 pA against 2 pA, from the short's PMOS
+       and the calcap top-to-A switch.
+     - serious
+     - Not fixed. The switches are drawn and simulated extracted (1.8 pA from the switches
+       alone at ff_hot). W and L do not reach 2 pA (doc/failures.rst gives the attempts).
+     - row leakage_a (pending), switches configuration rows leakage_a and leakage_c
+   * - 12
+     - In T_l A is shorted to C, but the nodes testbench judged only the current into C.
+     - moderate
+     - The T_l figure is the sum of the currents into A and C.
+     - row leakage_c (nodes)
+   * - 13
+     - A collapsed bias core with the supply steady recovers only by leakage.
+     - moderate
+     - A continuous start-up (weak pull-up, sense NMOS on vbn, injector on vbp), about
+       10 nA at tt.
+     - row reference_recovery (startup, collapse held 5 us); the planted fault
+       bias_injector_on_vbn
+   * - 14
+     - rst_n or a saturated count in T_u of set 1 parks the capacitor with up to vdd
+       minus A across it, which drives the top plate about 0.6 V below vss.
+     - moderate
+     - Not fixed. A safe state with both plates on C was built, and the cal run stopped
+       in ngspice where the plates leave it (two attempts in doc/failures.rst).
+     - pending (calcap_safe_park)
+   * - 15
+     - At 50 MHz a move lands about 75 ns after pwm rises, with about 0.6 V left on the
+       set-1 capacitor.
+     - moderate
+     - Moves wait 38 clock ticks after the synchronised rise (0.76 us at 50 MHz).
+     - the Icarus bench checks every move against the rise (seqcases); a cal run at
+       50 MHz is not made yet (pending)
+   * - 16
+     - The fourth state was forced with C at vdd and became T_l within nanoseconds.
+     - moderate
+     - The fourth state starts with C at half the supply, and the start with C at vdd is
+       kept as a fifth case.
+     - rows fourth_state and fourth_state_high (states)
+   * - 17
+     - A 10 ns step run at ss_cold showed one reset in five ending early, with A at
+       0.265 V when T_u started.
+     - serious
+     - A reset testbench at a 1 ns step judges A and C when T_u starts and the margin of
+       A below A_hi during T_c, at every corner and in 30 samples. Whether the early end
+       was physical or numerical is not settled yet.
+     - rows reset_a_start, reset_c_start and reset_a_margin (reset)
+
+Two more points of that review were weighed. The comparator delays (250 to 400 ns each at
+ss_cold) are inside the measured T_c of 0.9 to 2.0 us from the end of T_l to the start of
+T_u (reset testbench). Their share of the duty error is not separated yet. The calcap
+decode (about 60 HV devices) could move into the sequencer, which has the clock to order
+five switch enables, leaving calcap as five switches behind level shifters. We kept the
+decode for now, because the move would need three more level shifters and ports on the
+core, and a cal run after any change of that path has so far been the hardest run to
+complete in ngspice. It remains the first candidate if the safe park needs a new decode.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the macro, with its cause and the fix.
 
 Ladder tap capacitor under 1 pF at the low capacitance corner
     A 26 um square cap_cmim gives 1.01 pF typical but 0.91 pF at the low corner. We use a
@@ -16,8 +16,15 @@ Bias core held at zero current with the supply up
 Start-up slow to act on a collapse with the supply steady
     If the core collapses after start_n has risen, only leakage pulls start_n down again:
     76 ms at tt and, by extrapolation, hours at ss_cold. Widening the leakage device to
-    10 um halved the tt figure. The case stays open, because a faster detector costs 20 to
-    50 nA of static current.
+    10 um halved the tt figure. The one-shot is now replaced by a continuous start-up: a
+    weak pull-up (two PMOS diodes above a 0.3 um by 10 um PMOS) lifts a node that a unit
+    NMOS on vbn holds low while the core runs, and an NMOS on that node pulls vbp down
+    while it does not. A single long PMOS could not be weak enough, because the kit's
+    device stops at 10 um length and 0.5 um by 100 um still gave 460 nA. The branch draws
+    10 nA at tt (0.7 nA at ss_cold, 37 nA at ff_hot), and the startup testbench now holds
+    vbp at vdd and vbn at vss for 5 us at a steady supply. The core comes back in 2.5, 3.1
+    and 1.9 us at tt, ss_cold and ff_hot, and its start from the ramp is unchanged (10.9,
+    11.4 and 10.4 us), all on the schematic with `signoff sim` of the startup testbench.
 
 Slow Schmitt input from a replica device
     The first Schmitt input stage used a 4 um² copy of the comparator mirror, which loaded
@@ -50,8 +57,19 @@ Too much charge on C from the comparators
 
 Leakage into A above budget at ff_hot
     With A at 0 V at the start of T_u, 7.25 pA flows into A at ff_hot and 70 C against the
-    2 pA budget, most likely through the off PMOS drains on A (the short and the calcap
-    top-to-A switch), which see the full supply. The case is open.
+    2 pA budget, through the off PMOS drains on A (the short and the calcap top-to-A
+    switch), which see the full supply. Operating points of the short's PMOS alone at ff,
+    70 C and A = 0 V show where it comes from. 2.6 of its 3.3 pA leave through the n-well
+    (a gate-edge junction current that scales with W and not with L or the drain area).
+    Longer channels (attempt 1) only cut the channel part, 3.3 pA at L = 1 um against
+    2.7 pA at L = 4 um. The narrowest device, 0.15 um (attempt 2), halves it to 1.6 pA at
+    L = 2 um but quadruples the on-resistance, which the calibration's move timing cannot
+    take, and the two PMOS drains on A would still add up to about 3 pA. The drawn
+    switches are simulated with the kit's post-layout model setting, whose shorter gate
+    overlap halves that current, so with the extracted switches the nodes testbench gives
+    5.39 pA at ff_hot (the calcap schematic now carries most of it). The case stays open
+    until calcap's top-to-A switch is drawn or a topology is found that keeps the p+ drains
+    on A out of a well at vdd.
 
 Calibration capacitor pulled below vss when leaving set 1
     A move right after pwm fell discharged the capacitor, charged to minus vdd in set 1,
@@ -181,3 +199,46 @@ Soft clamp inside the model makes convergence worse
     Compressing the terminal voltages above 6 V inside a scratch copy of the model lowered
     its conductance outside the rails, so the Newton steps grew and four test runs failed
     within 3 us. Limiting must act on the iteration, not on the model function.
+
+Layout slips caught by LVS and DRC
+    comp_p's vin poly strap first ran across the vref fingers, so LVS reported vin and vref
+    shorted and DRC reported Gat.d three times. The vin fingers now run up one by one to a
+    strap above the end caps. The switches' first substrate tap broke Act.d and then pSD.k
+    and is now 0.50 um by 0.54 um.
+
+Comparator noise that read low on the drawn cell
+    A metal2 stub that took out to the cell edge put 3.6 fF on out and made the drawn
+    comp_n read 92.7 uV at tt, below the schematic's 110 uV, only because of the extra
+    load. Without the stub out carries about 1 fF and the drawn cells read 114, 60 and
+    155 uV at tt, within 4% of the schematic.
+
+Stale ladder cell read back by Magic
+    The first ladder script saved ladder.mag into build/gds, so the copy that the layout
+    fault builds read the old cell back and painted the faulty drawing over it. The
+    scripts now create their cells in memory and save nothing. The EXTBlock hint was first
+    written in internal units (it spread from -36 to 183 um) and is now given in microns,
+    and the kit's cell generator needs a box tool that Magic has not under -dnull, so the
+    kit's draw procedures are called inside cells of our own.
+
+Leakage figures lost between operating points
+    The first switch leakage testbench kept its figures in vectors that each `op` left
+    behind in an older plot, so it printed nothing. The figures are now kept in control
+    variables.
+
+A kicked by the phi_n edge at the start of T_u
+    At the instant phi_n crosses half the supply, A reads -1.24 mV at tt in a 1 ns step
+    reset run, and -1.8 mV 5 ns later. Within about 200 ns it recovers to the straight
+    line of its T_u ramp, which extrapolates to -0.73 mV at the opening. The kick comes
+    from the switch's charge and from C dipping by 1 mV and recovering through phi_p. The
+    reset testbench therefore takes the start levels from the line through 0.3 us and
+    1 us after the opening, which is the level that sets the T_u swing. The top
+    testbench still reads A at the crossing itself.
+
+Calibration run stops where the plates leave a safe state
+    Parking at reset or abort was first made to go through both plates on C (cal_u and
+    cal_l high together, with two more gates in the calcap decode for break before make).
+    The cal testbench at tt then stopped with "timestep too small" at 109.1 us, where the
+    plates first leave that state after the release, both when both lines fell together
+    (attempt 1) and when cal_u fell first and cal_l a settling time later (attempt 2). The
+    decode change and the safe state were taken out again, and parking at reset or abort
+    stays open.

@@ -7,7 +7,9 @@ module pithue_seq #(
   // Plate capacitance that follows C in set 1 only, over C_x, times 2^PLATE_BITS
   // (11 fF of 1006 fF in the calcap schematic at tt). It is taken out of N_l1
   // before the light of set 1 is estimated from it.
-  parameter int BOTTOM_PLATE  = 44
+  parameter int BOTTOM_PLATE  = 44,
+  // Ticks that a move waits after pwm rises: 0.76 us at the top clock rate of 50 MHz
+  parameter int SETTLE_TICKS  = 38
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -47,6 +49,10 @@ module pithue_seq #(
 
   state_t state;
   step_t  step;
+
+  // MOVE TIMING
+  logic [$clog2(SETTLE_TICKS+1)-1:0] settle;
+  logic move_due;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -226,6 +232,8 @@ module pithue_seq #(
       fall_count <= '0;
       cal_u      <= 1'b0;
       cal_l      <= 1'b0;
+      settle     <= '0;
+      move_due   <= 1'b0;
       unit_start <= 1'b0;
       light_l    <= '0;
       light_u    <= '0;
@@ -234,13 +242,15 @@ module pithue_seq #(
       valid      <= 1'b0;
     end else begin
       unit_start <= 1'b0;
+      if (settle != 0) settle <= settle - 1'b1;
       case (state)
         MEASURE:
           if (saturated && !(pwm_fall && !set_interior)) begin
             // Too little light: park the capacitor on this edge, report on the next.
-            cal_u <= 1'b0;
-            cal_l <= 1'b0;
-            state <= ABORT;
+            cal_u    <= 1'b0;
+            cal_l    <= 1'b0;
+            move_due <= 1'b0;
+            state    <= ABORT;
           end else if (pwm_fall) begin
             fall_count <= next_fall;
             if (next_fall == FALL_SET3_END) begin
@@ -248,10 +258,15 @@ module pithue_seq #(
               step       <= LIGHT_SET2;
               unit_start <= 1'b1;
             end
-          end else if (pwm_rise) begin
-            // Moves are made in T_l, where the A-C short has emptied the capacitor
+          end else if (pwm_rise && (fall_count == FALL_SET1_MOVE || fall_count == FALL_SET1_END ||
+                                    fall_count == FALL_SET2_MOVE || fall_count == FALL_SET2_END)) begin
+            move_due <= 1'b1;
+            settle   <= SETTLE_TICKS;
+          end else if (move_due && settle == 0) begin
+            // Moves are made in T_l, once the A-C short has emptied the capacitor
             // of set 1. After a fall it would hold vdd, and the plate still held
             // while the other one is discharged would be pulled outside vss to vdd.
+            move_due <= 1'b0;
             case (fall_count)
               FALL_SET1_MOVE: cal_u <= 1'b1;
               FALL_SET1_END:  cal_u <= 1'b0;

@@ -16,24 +16,29 @@ set ideal [expr {($cl / $il) / ($cu / $iu + $cl / $il)}]
 
 # NORMAL CYCLING
 # Two complete cycles, the last within 10% of the bench period and 5 points of the bench duty
-set escaped 0
-foreach state {tc tu tl fourth} {
+proc cycling {folder state period ideal vdd_core} {
     set table [waveform::read_table [file join $folder states_$state.dat]]
     set times [waveform::column $table time]
     set pwm [waveform::column $table pwm]
     set cycles [waveform::cycles \
         [waveform::crossings $times $pwm [expr {$vdd_core / 2.0}] rise] \
         [waveform::crossings $times $pwm [expr {$vdd_core / 2.0}] fall]]
-    set cycling 0
-    if {[llength $cycles] >= 2} {
-        lassign [lindex $cycles end] rise fall next
-        set last_period [expr {$next - $rise}]
-        set last_duty [expr {($fall - $rise) / $last_period}]
-        if {abs($last_period / $period - 1.0) < 0.1 && abs($last_duty - $ideal) < 0.05} {
-            set cycling 1
-        }
+    if {[llength $cycles] < 2} {
+        return 0
     }
-    puts "escaped_$state = $cycling"
-    incr escaped $cycling
+    lassign [lindex $cycles end] rise fall next
+    set last_period [expr {$next - $rise}]
+    set last_duty [expr {($fall - $rise) / $last_period}]
+    return [expr {abs($last_period / $period - 1.0) < 0.1 && abs($last_duty - $ideal) < 0.05}]
+}
+
+set escaped 0
+foreach state {tc tu tl fourth} {
+    set escaped_state [cycling $folder $state $period $ideal $vdd_core]
+    puts "escaped_$state = $escaped_state"
+    incr escaped $escaped_state
 }
 puts "escaped = $escaped"
+
+# FOURTH STATE WITH C AT VDD
+puts "escaped_fourth_high = [cycling $folder fourth_high $period $ideal $vdd_core]"

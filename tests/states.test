@@ -40,12 +40,14 @@ test states-two-stuck {a stuck state and a state at twice the period do not coun
     write_state [file join $folder states_tu.dat] 752 322 2
     write_state [file join $folder states_tl.dat] 376 161 3
     write_state [file join $folder states_fourth.dat] 376 0 3
+    write_state [file join $folder states_fourth_high.dat] 376 161 3
 } -body {
     set figures [run_states $folder]
-    list [dict get $figures escaped] [dict get $figures escaped_tu] [dict get $figures escaped_fourth]
+    list [dict get $figures escaped] [dict get $figures escaped_tu] \
+        [dict get $figures escaped_fourth] [dict get $figures escaped_fourth_high]
 } -cleanup {
     file delete -force $folder
-} -result {2 0 0}
+} -result {2 0 0 1}
 
 test states-inverted {a duty of 57% instead of 43% does not count} -setup {
     file mkdir $folder
@@ -54,12 +56,26 @@ test states-inverted {a duty of 57% instead of 43% does not count} -setup {
         write_state [file join $folder states_$state.dat] 376 161 3
     }
     write_state [file join $folder states_fourth.dat] 376 215 3
+    write_state [file join $folder states_fourth_high.dat] 376 0 3
 } -body {
     set figures [run_states $folder]
-    list [dict get $figures escaped] [dict get $figures escaped_tc] [dict get $figures escaped_fourth]
+    list [dict get $figures escaped] [dict get $figures escaped_tc] \
+        [dict get $figures escaped_fourth] [dict get $figures escaped_fourth_high]
 } -cleanup {
     file delete -force $folder
-} -result {3 1 0}
+} -result {3 1 0 0}
+
+test states-missing-high {a missing fifth case fails} -setup {
+    file mkdir $folder
+    write_settings $folder
+    foreach state {tc tu tl fourth} {
+        write_state [file join $folder states_$state.dat] 376 161 3
+    }
+} -body {
+    run_states $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*no table at*}
 
 test states-missing {a missing state fails} -setup {
     file mkdir $folder

@@ -10,6 +10,7 @@ module pithue_seq_tb;
   localparam real LIMIT_PCT   = 2.0;
   localparam int  PLATE_BITS  = 12;
   localparam int  BOTTOM_PLATE = 44;
+  localparam int  SETTLE_TICKS = 38;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -107,6 +108,21 @@ module pithue_seq_tb;
   always @(negedge cal_u or negedge cal_l) begin
     parked_falls = 0;
     parked_at = $realtime;
+  end
+
+  // A move lands in T_l, at least SETTLE_TICKS after pwm rises. A park on a
+  // saturated count (the sequencer then goes to ABORT) may come at any time.
+  real rose_at;
+
+  always @(posedge pwm) rose_at = $realtime;
+
+  always @(cal_u or cal_l) begin
+    #0;
+    if (rst_n && (narrow_run ? narrow.state : dut.state) != 2'd2 &&
+        (!pwm || $realtime - rose_at < SETTLE_TICKS * CLOCK_NS)) begin
+      $display("error: move %0.0f ns after pwm rose, pwm %0d, at %0t", $realtime - rose_at, pwm, $time);
+      failures++;
+    end
   end
 
   always @(posedge done)
