@@ -67,8 +67,9 @@ let flat = abs(noise1.onoise_spectrum[1]/noise1.inoise_spectrum[1]/a_hi_gain-1)
 if flat > 0.01
   echo "Error: A_hi servo is not open at 1 Hz"
 end
-* rppd and rhigh are OSDI models, so stop if either is silent in .noise.
-let ladder_noise = "onoise_total_n.xladder.xr24.nr1_body thermal noise"
+* rppd and rhigh are OSDI models, so stop if either is silent in .noise. x40 and
+* x51 are the units of the extracted ladder next to v_hi and v_lo.
+let ladder_noise = "onoise_total_n.xladder.x40.nr1_body thermal noise"
 let bias_noise = "onoise_total_n.xbias.xr1.nr1_body thermal noise"
 if ladder_noise <= 0
   echo "Error: the ladder resistors make no noise in .noise"
@@ -86,7 +87,7 @@ let flat = abs(noise3.onoise_spectrum[1]/noise3.inoise_spectrum[1]/c_lo_gain-1)
 if flat > 0.01
   echo "Error: C_lo servo is not open at 1 Hz"
 end
-let ladder_noise = "onoise_total_n.xladder.xr44.nr1_body thermal noise"
+let ladder_noise = "onoise_total_n.xladder.x51.nr1_body thermal noise"
 if ladder_noise <= 0
   echo "Error: the ladder resistors make no noise in .noise"
 end

@@ -95,8 +95,8 @@ photocurrent.
 
 ## Use
 
-The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, tclsh with tcllib, the
-IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose
+The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout,
+tclsh with tcllib, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the list in signoff/pending.
 
@@ -109,18 +109,25 @@ each configuration in signoff/):
 
     make test
 
-`.ci/run` installs the Debian packages that are missing, builds the netlists and the
-sequencer, prints signoff/pending and runs `make test`.
+`.ci/run` installs the Debian packages that are missing, builds the netlists, the layouts
+and the sequencer, prints signoff/pending and runs `make test`.
+
+Three longer jobs run outside CI. `make reference` runs the top testbench at a 5 ns step
+and at its usual step at each corner, `make crossings` runs the short testbenches at the
+crossings of the supply, temperature and process ranges and writes doc/crossings.rst, and
+`make pictures` renders the drawn blocks into doc/layout.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as xschem schematics |
+| layout | Magic scripts of the drawn blocks |
 | spice | the levels above the leaf cells |
 | rtl | the calibration sequencer and its co-simulation wrapper |
 | benches | ngspice testbenches and the photodiode bench model |
-| scripts | Tcl measurements that the testbenches' post steps run |
+| scripts | Tcl measurements that the testbenches' post steps run, the crossings table and the layout pictures |
 | tests | tcltest tests, their inputs, and the planted faults |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review and design failures |
+| signoff | the configurations, the locked limits and the pending list |
+| reference | configurations of the fine-step reference and the crossings, outside CI |
+| doc | design review, design failures and pictures of the drawn blocks |
