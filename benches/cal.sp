@@ -50,7 +50,9 @@ cload_code0 code0 0 5f
 cload_done done 0 5f
 cload_valid valid 0 5f
 
-.tran 100n {tstop} 0 0.5u
+* With the drawn cells extracted the run stopped in ngspice at the first cal_u edge
+* with steps of up to 0.5 us, and completes with 0.25 us.
+.tran 100n {tstop} 0 0.25u
 .save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.xcal.top) v(xpithue.xcore.xcal.bottom)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(valid)

@@ -242,3 +242,13 @@ Calibration run stops where the plates leave a safe state
     (attempt 1) and when cal_u fell first and cal_l a settling time later (attempt 2). The
     decode change and the safe state were taken out again, and parking at reset or abort
     stays open.
+
+Calibration run stops after the moves wait for the short
+    With moves 38 ticks after the synchronised rise of pwm and the drawn cells extracted,
+    the cal testbench at tt stopped with "timestep too small" at 4.88 ms, near the move
+    that leaves set 1. With the schematic cells it stopped there too (4.88 ms). With the
+    old move timing and the extracted cells it stopped at the first cal_u edge (0.434 ms),
+    and so did waits of 40 and 44 ticks (0.442 and 0.443 ms). With 38 ticks and the cal
+    testbench's steps held within 0.25 us instead of 0.5 us, the run completes with code
+    677, 0.83% from the bench ratio, and the plates stay between -0.07 V and 3.30 V
+    (``signoff sim`` of the cal testbench on commit 020eb6b with that step).

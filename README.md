@@ -30,52 +30,77 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 
 ## Results
 
-Every figure comes from a schematic simulation with junction areas and estimated wire
-loads, because no block is drawn yet. The figures are from the `.ci/run` of commit 81d071d
-(one whole `signoff run signoff/pithue.toml`), and the sequencer figure from its Icarus run
-of the RTL.
+The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn in Magic,
+and every testbench of the macro simulates their extracted netlists. The other blocks are
+schematics with junction areas, and the wiring between blocks is still an estimate. The
+figures below come from `signoff sim` runs on commit 384bcb7 (the noise figures on
+020eb6b), each named in the last column with its testbench and netlist, and the sequencer
+figure from its Icarus run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Complete cycles at 5 nA | at least 3 | 5 | 4 | 5 | top, schematic |
-| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.27 | top, schematic |
-| Duty error over 30 samples (points) | at most 1.0 | 0.13 to 0.36 | | | top, schematic |
-| Supply current at 5 nA (uA) | at most 24 at tt | 4.90 | 3.42 | 8.23 | top, schematic |
-| Period at 5 nA (us) | | 1526 | 1389 | 1663 | top, schematic |
-| A at the start of T_u (mV) | | 1.24 | 1.07 | 1.41 | top, schematic |
-| C below vdd at the start of T_u (mV) | | 0.62 | 0.63 | 0.64 | top, schematic |
-| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.020 | 0.039 | 0.039 | sweep, schematic |
+| Complete cycles at 5 nA | at least 3 | 5 | 4 | 5 | top, extracted |
+| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.27 | top, extracted |
+| Supply current at 5 nA (uA) | at most 24 at tt | 4.91 | 3.42 | 8.27 | top, extracted |
+| Period at 5 nA (us) | | 1528 | 1391 | 1665 | top, extracted |
+| A at the phi_n crossing, start of T_u (mV) | | -1.16 | -1.00 | -1.32 | top, extracted |
+| C below vdd at the start of T_u (mV) | | 0.57 | 0.59 | 0.59 | top, extracted |
+| A at the start of T_u, 1 ns step (mV) | at most 1 | 0.73 | 0.59 | 0.86 | reset, schematic |
+| C below vdd at the start of T_u, 1 ns step (mV) | at most 1 | 0.23 | 0.12 | 0.33 | reset, schematic |
+| Margin of A below A_hi during T_c (V) | at least 0.5 | 1.03 | 0.96 | 1.12 | reset, schematic |
+| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | | | 0.028 | sweep, extracted |
 | Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, schematic |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 0.54 | | | cal, schematic |
+| Fourth state started with C at vdd reaches cycling | yes | yes | yes | yes | states, schematic |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
-| A_hi comparator input noise (uV rms) | at most 300 | 110 | 104 | 123 | noise, schematic |
-| C_lo comparator input noise (uV rms) | at most 300 | 59 | 55 | 67 | noise, schematic |
-| Reset comparator input noise (uV rms) | at most 300 | 154 | 145 | 170 | noise, schematic |
-| Charge added to A over its swing (fF) | at most 20 | 12.3 | 12.4 | 12.3 | nodes, schematic |
-| Charge added to C over its swing (fF) | at most 15 | 13.0 | 13.5 | 12.7 | nodes, schematic |
-| Leakage into A at 70 C (pA) | at most 2 | 1.84 | 1.28 | 7.25 (missed) | nodes, schematic |
-| Leakage into C at 70 C (pA) | at most 2 | 0.76 | 1.12 | 1.14 | nodes, schematic |
+| Recovery after a 5 us collapse (us) | at most 20 | 2.5 | 3.1 | 1.9 | startup, schematic |
+| A_hi comparator input noise (uV rms) | at most 300 | 114 | | | noise, extracted |
+| C_lo comparator input noise (uV rms) | at most 300 | 60 | | | noise, extracted |
+| Reset comparator input noise (uV rms) | at most 300 | 155 | | | noise, extracted |
+| Charge added to A over its swing (fF) | at most 20 | 14.4 | | 14.4 | nodes, extracted |
+| Charge added to C over its swing (fF) | at most 15 | 12.7 | | 12.4 | nodes, extracted |
+| Leakage into A at 70 C (pA) | at most 2 | 1.62 | 1.18 | 5.39 (missed) | nodes, extracted |
+| Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.71 | 0.73 | 0.71 | nodes, extracted |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 0.83 | | | cal, extracted |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
-The whole macro starts from the supply ramp and cycles at every corner and in every
-sample. At tt the duty cycle is 43.13% against the bench-implied 42.86%. The cal run at
-20 nA gives code 679 against 683 for the bench ratio of 1.333, with done and valid high.
-In that run A starts T_u at 0.20 mV, -1.66 mV and 0.21 mV in sets 1, 2 and 3, and the
-capacitor plates stay between -0.07 V and 3.42 V. The cal testbench runs at tt only, as
-the row asks. A cal run at ff_hot, made once outside CI with `signoff sim` on the cal
-deck of commit 81d071d, stopped in ngspice at 0.41 ms.
+In 30 mismatch samples at tt the reset testbench gave A from 0.71 to 0.76 mV and C from
+0.22 to 0.23 mV at the start of T_u, and a margin of at least 1.02 V (schematic). Each
+drawn block is also judged alone in its own configuration:
+
+| Block | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| comp_n | A_hi input noise (uV rms) | at most 300 | 114 | 107 | 127 |
+| comp_p | C_lo input noise (uV rms) | at most 300 | 60 | 56 | 68 |
+| comp_hi | reset input noise (uV rms) | at most 300 | 155 | 145 | 171 |
+| ladder | larger tap error (uV) | at most 1000 | 3.9 | 3.2 | 4.7 |
+| ladder | sigma of v_hi + v_lo - vdd over 30 samples (uV) | at most 1000 | 504 | | |
+| switches | off-leakage into A at 70 C (pA) | at most 2 | 0.40 | 0.13 | 1.81 |
+| switches | off-leakage into A and C at 70 C (pA) | at most 2 | 0.29 | 0.14 | 0.84 |
+
+Every drawn cell has zero DRC errors and an LVS match in its configuration's `signoff run`.
+The switches are simulated with the kit's post-layout model setting, whose shorter gate
+overlap halves the gate-edge current of the short's PMOS into A. The leakage into A at
+ff_hot is still over its limit, mostly from the calcap switch to A, and signoff/pending
+lists it with every other open item.
 
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
 bridges from the sequencer RTL switch in 5 ns, and the testbenches step every few ns while
-the supplies ramp. doc/failures.rst gives the attempts and their outcomes. The leakage
-into A at ff_hot is still over its limit, and signoff/pending lists it with every other
-open item.
+the supplies ramp. doc/failures.rst gives the attempts and their outcomes.
 
-One whole `.ci/run` of commit 81d071d took 31 minutes of wall time on 8 cores. The
-longest single run is the sweep at ss_cold, whose steps are held within 300 ns at every
-photocurrent.
+The cal run at 20 nA gives code 677 against 683 for the bench ratio of 1.333 (0.83%, limit
+2% at tt), with done and valid high and the plates between -0.07 V and 3.30 V. A starts
+T_u at -1.54, 0.20 and -1.05 mV in sets 1, 2 and 3. That run is `signoff sim` of the cal
+testbench with the drawn cells extracted, on commit 020eb6b with the cal testbench's step
+held within 0.25 us as committed after it. Moves wait 38 ticks after pwm rises (0.76 us at
+50 MHz); no cal run at 50 MHz has been made.
+
+A fine-step reference of the top testbench (`make reference`, 5 ns step, schematic cells,
+outside CI) completed at ff_hot in about an hour and agrees with the usual step in every
+measured cycle: duty 43.1296% against 43.130%, A at the phi_n crossing -1.404 mV against
+-1.405 mV and C 0.638 mV against 0.636 mV below vdd. No reset ended early in it. The
+reference at tt and ss_cold had not finished when these figures were written.
 
 ## Ports
 
