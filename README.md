@@ -102,6 +102,12 @@ measured cycle: duty 43.1296% against 43.130%, A at the phi_n crossing -1.404 mV
 -1.405 mV and C 0.638 mV against 0.636 mV below vdd. No reset ended early in it. The
 reference at tt and ss_cold had not finished when these figures were written.
 
+The `.ci/run` of commit 7f5d63b on a clean clone with an empty HOME ran for more than an
+hour on 8 cores, far over the 30-minute aim. With the drawn cells extracted, the sweep at
+ss_cold took 33 minutes for its 1 nA run alone and was still running at its 60-minute
+limit, which is now 120 minutes. The extracted ladder, with about a thousand small wiring
+capacitors, is the first suspect for the slower runs.
+
 ## Ports
 
 | Port | Direction | Level | Function |
