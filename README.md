@@ -105,7 +105,9 @@ reference at tt and ss_cold had not finished when these figures were written.
 The `.ci/run` of commit 7f5d63b on a clean clone with an empty HOME ran for more than an
 hour on 8 cores, far over the 30-minute aim. With the drawn cells extracted, the sweep at
 ss_cold took 33 minutes for its 1 nA run alone and was still running at its 60-minute
-limit, which is now 120 minutes. The extracted ladder, with about a thousand small wiring
+limit, which is now 120 minutes. The states testbench at ss_cold, now five runs in one
+deck, was still running at its 30-minute limit, which is now 90 minutes. Every other row
+of that run was met or is listed in signoff/pending. The extracted ladder, with about a thousand small wiring
 capacitors, is the first suspect for the slower runs.
 
 ## Ports
