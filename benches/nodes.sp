@@ -4,8 +4,9 @@ PITHUE nodes testbench, charge and leakage that the macro adds to A and C
 
 * PART 1 HOLDS T_U AND MOVES A, PART 2 HOLDS T_L AND MOVES C
 * In part 2 A is driven along with C, so the short carries nothing and each source
-* delivers the charge of its own node. The 5 ns step keeps ngspice from stalling
-* when the comparators switch on the ramps.
+* delivers the charge of its own node. Steps of at most 20 ns keep ngspice from
+* stalling when the comparators switch on the ramps; 5 ns gave the same figures to
+* four digits at the three corners.
 .param part=1
 .param n0=0 p0={part == 1 ? 1 : 0}
 .param v_hi={43 / 66 * vdd} v_lo={23 / 66 * vdd}
@@ -36,7 +37,7 @@ vc c_in 0 pwl 0 {vdd} 20u {vdd} 120u {c_end} 130u {c_1} 160u {c_1}
 + 170u {c_2} 200u {c_2} 210u {c_3} 240u {c_3}
 rc c_in c 1k
 
-.tran 5n 240u 0 5n
+.tran 20n 240u 0 20n
 .save i(va) i(vc)
 
 .control

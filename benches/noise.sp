@@ -3,6 +3,10 @@ PITHUE comparator input noise
 * jitter from .noise: the comparator held at its switching point, its output noise
 * integrated from 1 Hz to 1 GHz and referred to the input by the low-frequency gain.
 
+* ngspice runs no .noise under KLU, which the configurations choose for transients, so
+* this deck goes back to the default sparse solver.
+.option sparse
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias

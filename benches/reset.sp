@@ -27,8 +27,9 @@ xdiode a c 0 photodiode cu={cu} cl={cl} iu={iph} il={iph}
 cload pwm 0 5f
 
 * The step stays at 1 ns, so the end of T_c is resolved without the long steps
-* of the top testbench.
-.tran 1n 12u 0 1n
+* of the top testbench. phi_n opens 4.8 to 6.7 us into the run at the three corners,
+* and the last level is read 1 us later.
+.tran 1n 9u 0 1n
 .save v(pwm) v(a) v(c) v(vdd) v(vdd_core) v(xcore.phi_n) v(xcore.v_hi)
 
 .control

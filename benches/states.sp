@@ -1,8 +1,5 @@
 PITHUE states testbench, each latch state forced at the start, 20 nA per diode
 
-.include $ROOT/spice/pithue_core.spice
-.include $ROOT/benches/photodiode.spice
-
 .param cu=2p cl=1.5p iph=20n
 .param period={(cu + cl) * 43 / 66 * vdd / iph}
 .param tstop={3.5 * period}
@@ -10,24 +7,10 @@ PITHUE states testbench, each latch state forced at the start, 20 nA per diode
 
 * STARTING STATE
 * N and P latch levels, and A and C. The fourth state (N high, P low) starts with C
-* at half the supply, so that its own exit through C_lo is simulated, and once more
-* with C at vdd, where it becomes T_l within nanoseconds.
+* at half the supply, so that its own exit through C_lo is simulated. The same state
+* with C at vdd is the states_high testbench.
 .param n0=1 p0=1 a0=0 c0=0.5
-.ic v(xcore.n)={n0 * vdd} v(xcore.nb)={(1 - n0) * vdd}
-.ic v(xcore.p)={p0 * vdd} v(xcore.pb)={(1 - p0) * vdd}
-.ic v(a)={a0 * vdd} v(c)={c0 * vdd}
-
-* SUPPLIES, ALREADY UP
-vvdd vdd_in 0 {vdd}
-rvdd vdd_in vdd 2
-vvdd_core vdd_core_in 0 {vdd_core}
-rvdd_core vdd_core_in vdd_core 2
-rcal_u cal_u 0 2k
-rcal_l cal_l 0 2k
-
-xcore vdd vdd_core 0 a c cal_u cal_l pwm pithue_core
-xdiode a c 0 photodiode cu={cu} cl={cl} iu={iph} il={iph}
-cload pwm 0 5f
+.include $ROOT/benches/forced.spice
 
 .tran 20n {tstop} 0 {period / 5000}
 .save v(pwm) v(a) v(c)
@@ -88,12 +71,5 @@ let a = v(a)
 let c = v(c)
 wrdata states_fourth.dat pwm a c
 
-alterparam c0=1
-reset
-run
-let pwm = v(pwm)
-let a = v(a)
-let c = v(c)
-wrdata states_fourth_high.dat pwm a c
 .endc
 .end

@@ -4,9 +4,10 @@ PITHUE top testbench, whole macro from power-up at 5 nA per diode
 .include $ROOT/benches/photodiode.spice
 
 .param cu=2p cl=1.5p iph=5n
-* one power-up cycle, one discarded and three measured, and a quarter cycle to spare
+* the power-up until the first pwm rise (0.1 period), three measured cycles and half a
+* cycle to spare
 .param period={(cu + cl) * 43 / 66 * vdd / iph}
-.param tstop={5.25 * period}
+.param tstop={3.75 * period}
 * max_step > 0 replaces the usual step, for the fine-step reference
 .param max_step=0
 .csparam cu_v={cu} cl_v={cl} iph_v={iph} vdd_v={vdd} vdd_core_v={vdd_core}

@@ -32,13 +32,18 @@ proc cycling {folder state period ideal vdd_core} {
     return [expr {abs($last_period / $period - 1.0) < 0.1 && abs($last_duty - $ideal) < 0.05}]
 }
 
-set escaped 0
-foreach state {tc tu tl fourth} {
-    set escaped_state [cycling $folder $state $period $ideal $vdd_core]
-    puts "escaped_$state = $escaped_state"
-    incr escaped $escaped_state
+# The states testbench runs the four latch states and prints how many escaped; the
+# states_high testbench runs the fourth state with C at vdd, named as the argument.
+if {$argc == 0} {
+    set escaped 0
+    foreach state {tc tu tl fourth} {
+        set escaped_state [cycling $folder $state $period $ideal $vdd_core]
+        puts "escaped_$state = $escaped_state"
+        incr escaped $escaped_state
+    }
+    puts "escaped = $escaped"
+} elseif {$argv eq "fourth_high"} {
+    puts "escaped_fourth_high = [cycling $folder fourth_high $period $ideal $vdd_core]"
+} else {
+    error "unknown case $argv: give none or fourth_high"
 }
-puts "escaped = $escaped"
-
-# FOURTH STATE WITH C AT VDD
-puts "escaped_fourth_high = [cycling $folder fourth_high $period $ideal $vdd_core]"

@@ -9,7 +9,7 @@ if {![dict exists $settings vdd_core]} {
 }
 set threshold [expr {[dict get $settings vdd_core] / 2.0}]
 
-# The first complete cycle is discarded and the second measured.
+# The first complete cycle is measured: each run starts in T_u with its supplies up.
 set duties {}
 foreach current {1n 2n 5n 10n 20n} {
     set table [waveform::read_table [file join $folder sweep_$current.dat]]
@@ -18,7 +18,7 @@ foreach current {1n 2n 5n 10n 20n} {
     set cycles [waveform::cycles \
         [waveform::crossings $times $pwm $threshold rise] \
         [waveform::crossings $times $pwm $threshold fall]]
-    set duty [expr {100.0 * [waveform::duty $cycles 1 1]}]
+    set duty [expr {100.0 * [waveform::duty $cycles 0 1]}]
     puts [format "duty_%s_pct = %.4f" $current $duty]
     lappend duties $duty
 }

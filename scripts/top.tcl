@@ -22,20 +22,20 @@ set cycles [waveform::cycles \
 puts "cycles = [llength $cycles]"
 
 # DUTY AGAINST THE BENCH
-# The first complete cycle is discarded and the next three are measured.
+# The first three complete cycles from power-up are measured.
 set upper [expr {[setting $settings cu] / [setting $settings iu]}]
 set lower [expr {[setting $settings cl] / [setting $settings il]}]
 set ideal [expr {$lower / ($upper + $lower)}]
-set duty [waveform::duty $cycles 1 3]
+set duty [waveform::duty $cycles 0 3]
 puts [format "duty_pct = %.4f" [expr {100.0 * $duty}]]
 puts [format "duty_ideal_pct = %.4f" [expr {100.0 * $ideal}]]
 puts [format "duty_error_pt = %.4f" [expr {abs(100.0 * ($duty - $ideal))}]]
-for {set index 1} {$index <= 3} {incr index} {
-    puts [format "duty_cycle${index}_pct = %.4f" [expr {100.0 * [waveform::duty $cycles $index 1]}]]
+for {set index 0} {$index < 3} {incr index} {
+    puts [format "duty_cycle[expr {$index + 1}]_pct = %.4f" [expr {100.0 * [waveform::duty $cycles $index 1]}]]
 }
 
-set start [lindex $cycles 1 0]
-set stop [lindex $cycles 3 2]
+set start [lindex $cycles 0 0]
+set stop [lindex $cycles 2 2]
 puts [format "period_us = %.3f" [expr {1e6 * ($stop - $start) / 3.0}]]
 
 # SUPPLY CURRENT

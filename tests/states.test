@@ -21,10 +21,10 @@ proc write_settings {folder} {
     close $channel
 }
 
-proc run_states {folder} {
+proc run_states {folder args} {
     set ::env(SIGNOFF_DIR) $folder
     set figures {}
-    foreach line [split [exec tclsh [file join $::root scripts states.tcl]] "\n"] {
+    foreach line [split [exec tclsh [file join $::root scripts states.tcl] {*}$args] "\n"] {
         lassign $line name equals value
         dict set figures $name $value
     }
@@ -40,14 +40,13 @@ test states-two-stuck {a stuck state and a state at twice the period do not coun
     write_state [file join $folder states_tu.dat] 752 322 2
     write_state [file join $folder states_tl.dat] 376 161 3
     write_state [file join $folder states_fourth.dat] 376 0 3
-    write_state [file join $folder states_fourth_high.dat] 376 161 3
 } -body {
     set figures [run_states $folder]
     list [dict get $figures escaped] [dict get $figures escaped_tu] \
-        [dict get $figures escaped_fourth] [dict get $figures escaped_fourth_high]
+        [dict get $figures escaped_fourth]
 } -cleanup {
     file delete -force $folder
-} -result {2 0 0 1}
+} -result {2 0 0}
 
 test states-inverted {a duty of 57% instead of 43% does not count} -setup {
     file mkdir $folder
@@ -56,14 +55,25 @@ test states-inverted {a duty of 57% instead of 43% does not count} -setup {
         write_state [file join $folder states_$state.dat] 376 161 3
     }
     write_state [file join $folder states_fourth.dat] 376 215 3
-    write_state [file join $folder states_fourth_high.dat] 376 0 3
 } -body {
     set figures [run_states $folder]
     list [dict get $figures escaped] [dict get $figures escaped_tc] \
-        [dict get $figures escaped_fourth] [dict get $figures escaped_fourth_high]
+        [dict get $figures escaped_fourth]
 } -cleanup {
     file delete -force $folder
-} -result {3 1 0 0}
+} -result {3 1 0}
+
+test states-high {the fourth state with C at vdd, escaped and stuck} -setup {
+    file mkdir $folder
+    write_settings $folder
+} -body {
+    write_state [file join $folder states_fourth_high.dat] 376 161 3
+    set escaped [dict get [run_states $folder fourth_high] escaped_fourth_high]
+    write_state [file join $folder states_fourth_high.dat] 376 0 3
+    list $escaped [dict get [run_states $folder fourth_high] escaped_fourth_high]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0}
 
 test states-missing-high {a missing fifth case fails} -setup {
     file mkdir $folder
@@ -72,7 +82,7 @@ test states-missing-high {a missing fifth case fails} -setup {
         write_state [file join $folder states_$state.dat] 376 161 3
     }
 } -body {
-    run_states $folder
+    run_states $folder fourth_high
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*no table at*}

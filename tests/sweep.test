@@ -66,7 +66,7 @@ test sweep-missing {a missing current fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*no table at*}
 
-test sweep-too-short {a run with one cycle fails} -setup {
+test sweep-too-short {a run with no complete cycle fails} -setup {
     file mkdir $folder
     write_sweep $folder {420 428 429 428 435}
     write_pwm [file join $folder sweep_2n.dat] 1000 428 1
@@ -74,6 +74,6 @@ test sweep-too-short {a run with one cycle fails} -setup {
     run_sweep $folder
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -match glob -result {*complete cycles, 2 needed*}
+} -returnCodes error -match glob -result {*complete cycles, 1 needed*}
 
 cleanupTests

@@ -17,9 +17,9 @@ proc write_run {folder a_mv c_mv} {
         set phi_n [expr {$phase >= 0.7 && $phase < 0.75 ? 3.3 : 0.0}]
         set a 0.5
         set c 3.3
-        if {$phase >= 0.7 && $phase < 0.8 && $cycle >= 1 && $cycle <= [llength $a_mv]} {
-            set a [expr {[lindex $a_mv [expr {$cycle - 1}]] * 1e-3}]
-            set c [expr {3.3 - [lindex $c_mv [expr {$cycle - 1}]] * 1e-3}]
+        if {$phase >= 0.7 && $phase < 0.8 && $cycle < [llength $a_mv]} {
+            set a [expr {[lindex $a_mv $cycle] * 1e-3}]
+            set c [expr {3.3 - [lindex $c_mv $cycle] * 1e-3}]
         }
         puts $channel "$time $pwm $a $c 3.3 $phi_n -10e-6 -1e-6"
     }
