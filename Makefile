@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout pictures seqtest test tcltest signoff top reference crossings clean
+.PHONY: all netlist rtl layout pictures seqtest test tcltest signoff top reference crossings cal-top-clock clean
 
 all: netlist rtl layout
 
@@ -82,6 +82,14 @@ crossings: all
 	-signoff sim reference/crossings.toml startup noise reset nodes --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings -j 4
 	tclsh scripts/crossings.tcl build/crossings/spec/values.csv doc/crossings.rst
+
+# CAL AT THE TOP CLOCK RATE
+# The cal testbench at 50 MHz, outside CI: moves land 38 ticks (0.76 us) after the
+# synchronised rise of pwm, against 7.6 us at 5 MHz. It prints the code, the plates'
+# extremes and A at the start of T_u in each set.
+cal-top-clock: all
+	signoff sim reference/top_clock.toml cal_top_clock --corner tt --samples 0 \
+	  --at fclk=50e6 --at iph=200n --at cosim_delay=50n --out build/top_clock
 
 tcltest:
 	tclsh tests/all.tcl

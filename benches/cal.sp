@@ -26,9 +26,11 @@ rvdd_core vdd_core_in vdd_core 2
 .include $ROOT/benches/ramp_steps.spice
 
 * CLOCK AND RESET
-* The clock is an event source, with no analog edge to resolve.
+* The clock is an event source, with no analog edge to resolve. Each sequencer output
+* reaches the analog side cosim_delay after Icarus makes it.
+.param fclk=5e6 cosim_delay=1u
 aclk 0 clk clock_source
-.model clock_source d_osc cntl_array=[-1 1] freq_array=[5e6 5e6] duty_cycle=0.5 init_phase=0
+.model clock_source d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0
 vrst rst_in 0 pwl 0 0 {release} 0 {release + 1n} {vdd_core}
 rrst rst_in rst_n 1k
 
@@ -50,9 +52,11 @@ cload_code0 code0 0 5f
 cload_done done 0 5f
 cload_valid valid 0 5f
 
-* With the drawn cells extracted the run stopped in ngspice at the first cal_u edge
-* with steps of up to 0.5 us, and completes with 0.25 us.
-.tran 100n {tstop} 0 0.25u
+* The clock's events every 100 ns bound the step. With the drawn cells extracted the
+* run stopped in ngspice at the first cal_u edge with steps of up to 0.5 us. Under KLU
+* it stopped at 0.44 ms with steps of up to 0.25 us and at 4.88 ms with 0.15 us, and it
+* completes with 0.1 us, as it does with 0.25 us and the default sparse solver.
+.tran 100n {tstop} 0 0.1u
 .save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.xcal.top) v(xpithue.xcore.xcal.bottom)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(valid)

@@ -23,8 +23,9 @@ abridge_out [cal_u_logic cal_l_logic code9_logic code8_logic code7_logic code6_l
 * Icarus cannot step back in time. An output that it makes inside a time step longer
 * than the model's delay makes ngspice cut that step, and a cut step that then ends
 * before the output sends Icarus back in time. A delay above the largest time step of
-* the cal testbench (0.25 us) avoids the cut, and only moves every output 1 us later.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pithue_seq.vvp"] delay=1u
+* the cal testbench (0.1 us) avoids the cut, and only moves every output 1 us later.
+* The deck sets cosim_delay: 1 us at 5 MHz, less where clock events bound the step.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pithue_seq.vvp"] delay={cosim_delay}
 * The bridges' edges take 5 ns, so ngspice follows each buffer's and level shifter's flip
 * over several steps. With 0.2 ns edges the whole chain switched inside one step and the
 * cal run stopped at the first cal_u edge. The kit's buffers restore a real edge.
