@@ -171,14 +171,15 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
        set-1 capacitor.
      - moderate
      - Moves wait 38 clock ticks after the synchronised rise (0.76 us at 50 MHz).
-     - the Icarus bench checks every move against the rise (seqcases); a cal run at
-       50 MHz is not made yet (pending)
+     - the Icarus bench checks every move against the rise (seqcases); ``make
+       cal-top-clock`` (50 MHz, 200 nA per diode, outside CI): done and valid high,
+       plates between -0.068 V and 3.415 V
    * - 16
      - The fourth state was forced with C at vdd and became T_l within nanoseconds.
      - moderate
      - The fourth state starts with C at half the supply, and the start with C at vdd is
        kept as a fifth case.
-     - rows fourth_state and fourth_state_high (states)
+     - rows fourth_state (states) and fourth_state_high (states_high)
    * - 17
      - A 10 ns step run at ss_cold showed one reset in five ending early, with A at
        0.265 V when T_u started.
@@ -186,13 +187,14 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - A reset testbench at a 1 ns step judges A and C when T_u starts and the margin of
        A below A_hi during T_c, at every corner and in 30 samples. Whether the early end
        was physical or numerical is not settled yet.
-     - rows reset_a_start, reset_c_start and reset_a_margin (reset)
+     - rows reset_a_start, reset_c_start and reset_a_margin at every corner, and the
+       same three over 30 samples (reset)
 
 Two more points of that review were weighed. The comparator delays (250 to 400 ns each at
 ss_cold) are inside the measured T_c of 0.9 to 2.0 us from the end of T_l to the start of
 T_u (reset testbench). Their share of the duty error is not separated yet. The calcap
 decode (about 60 HV devices) could move into the sequencer, which has the clock to order
-five switch enables, leaving calcap as five switches behind level shifters. We kept the
-decode for now, because the move would need three more level shifters and ports on the
+five switch enables, leaving calcap as five switches behind level shifters. The decode
+stays for now, because the move would need three more level shifters and ports on the
 core, and a cal run after any change of that path has so far been the hardest run to
 complete in ngspice. It remains the first candidate if the safe park needs a new decode.

@@ -4,7 +4,7 @@ Design failures
 Each entry is a failure met while building the macro, with its cause and the fix.
 
 Ladder tap capacitor under 1 pF at the low capacitance corner
-    A 26 um square cap_cmim gives 1.01 pF typical but 0.91 pF at the low corner. We use a
+    A 26 um square cap_cmim gives 1.01 pF typical but 0.91 pF at the low corner. The ladder uses a
     28 um square, which keeps 1.06 pF there.
 
 Bias core held at zero current with the supply up
@@ -140,7 +140,7 @@ Schmitt and latch flips that Newton could not follow
     latch or of the Schmitt trigger is left forward-biased into its well, and Newton walks
     it back by about 30 mV an iteration. The step runs out of iterations, and the retry
     from that iterate ends in NaN. The baseline stopped in the supply ramp at 7.05 us at
-    tt. We judged each change by whole top runs at 5 nA and kept all three.
+    tt. Each change was judged by whole top runs at 5 nA, and all three were kept.
 
     - Slower loops built from real devices: the six Schmitt loop devices at L = 4 um,
       the schmitt_p input device at L = 10 um, and about 120 fF of HV gate capacitance
@@ -157,7 +157,7 @@ Schmitt and latch flips that Newton could not follow
       duty_error_mismatch (see the next entry). The same options on the first-cut
       circuit still stopped tt at 3.54 ms.
 
-    As a reference we ran eight tt samples with itl4=500 and a 75 ns maximum step. Seven
+    As a reference, eight tt samples ran with itl4=500 and a 75 ns maximum step. Seven
     completed and one stopped in the supply ramp. The trtol=1 runs agree with them
     within 0.002 point of duty and 0.003 mV on A at the start of T_u, and the false
     cycle is gone in both, so it was made by the coarse step. These runs used scratch
@@ -252,3 +252,40 @@ Calibration run stops after the moves wait for the short
     testbench's steps held within 0.25 us instead of 0.5 us, the run completes with code
     677, 0.83% from the bench ratio, and the plates stay between -0.07 V and 3.30 V
     (``signoff sim`` of the cal testbench on commit 020eb6b with that step).
+
+CI over its time limit
+    The ``.ci/run`` of 7f5d63b on a clean clone took 82 minutes on 8 cores, and the sweep
+    and states testbenches at ss_cold ran out of their time there; with their limits
+    raised, the next CI run was stopped at its two-hour limit. Most of the time went to
+    ngspice's default sparse solver on the larger matrix of the extracted cells (top at
+    tt: 854 s) and to steps that no figure needs: every sweep run powered up and
+    discarded a cycle, top discarded a cycle, the supply ramp's step source forced
+    about 20,000 steps of 0.5 ns, and the reset testbench ran 5 us past its last
+    reading. The transient testbenches now run under KLU (top at tt: 53604 accepted
+    timepoints either way and the same printed figures, in 355 s instead of 854 s, each
+    beside two or three other runs), the sweep starts each run at the beginning of T_u
+    with the supplies up, as the states testbench starts its own, the sweep measures its first complete cycle and top its first three
+    (every complete cycle had the same duty to 0.001 point), the step source has 5 ns
+    segments, the fourth state with C at vdd is a testbench of its own, and the reset
+    testbench ends at 9 us. top at tt then takes 140 s, and all 30 tt mismatch samples
+    complete with duty errors from 0.106 to 0.340 point, as before.
+
+Calibration run stops under KLU
+    Under KLU the cal testbench stopped with "timestep too small" at 5.27 ms (with the
+    old step source) and at 0.44 ms (the first cal_u edge) with steps held within 0.25 us, and at 4.88 ms (the
+    move out of set 1) within 0.15 us. Within 0.1 us, the spacing of the 5 MHz clock's
+    events, it completes with code 676 in 1306 s, against 1880 s for the same run with
+    the default sparse solver and 0.25 us (code 676 as well), both beside five other
+    runs. The clock's events bound the step, so KLU gains less here than in top.
+
+Calibration run at 50 MHz
+    ``make cal-top-clock`` runs the cal testbench with the sequencer clocked at 50 MHz and
+    200 nA per diode, so that each counted interval holds as many ticks as the 5 MHz run
+    at 20 nA. With a cosim delay of 20 ns it stopped with "timestep too small" at
+    0.135 ms under the default sparse solver with steps held within 0.25 us (attempt 1)
+    and at 0.649 ms under KLU within 0.1 us (attempt 2). With a cosim delay of 50 ns under
+    KLU (attempt 3) it completes: code 693 against 683 for the bench ratio (1.51%, with
+    ten times the share of fixed time that the 20 nA run has), done and valid high, the
+    top plate between -0.068 V and 3.297 V, the bottom plate between -0.064 V and
+    3.415 V, and A at the start of T_u 1.74, 0.26 and 2.13 mV above vss in sets 1, 2
+    and 3.
