@@ -185,8 +185,9 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
        0.265 V when T_u started.
      - serious
      - A reset testbench at a 1 ns step judges A and C when T_u starts and the margin of
-       A below A_hi during T_c, at every corner and in 30 samples. Whether the early end
-       was physical or numerical is not settled yet.
+       A below A_hi during T_c, at every corner and in 30 samples. The top testbench at a
+       5 ns step (make reference) ends every reset normally at tt, ss_cold and ff_hot.
+       Whether the early end of the first cut was physical or numerical is not settled.
      - rows reset_a_start, reset_c_start and reset_a_margin at every corner, and the
        same three over 30 samples (reset)
 

@@ -33,39 +33,41 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn in Magic,
 and every testbench of the macro simulates their extracted netlists. The other blocks are
 schematics with junction areas, and the wiring between blocks is still an estimate. The
-figures below come from `signoff sim` runs on commit 384bcb7 (the noise figures on
-020eb6b), each named in the last column with its testbench and netlist, and the sequencer
-figure from its Icarus run.
+figures below come from the `.ci/run` of commit 0463103 on a clean clone (`signoff run`
+of signoff/pithue.toml), each named in the last column with its testbench; "extracted"
+means the drawn cells extracted and the rest as schematics. The sequencer figure is from
+its Icarus run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Complete cycles at 5 nA | at least 3 | 5 | 4 | 5 | top, extracted |
-| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.27 | top, extracted |
+| Complete cycles at 5 nA, of the three that the run holds | at least 3 | 3 | 3 | 3 | top, extracted |
+| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.26 | top, extracted |
 | Supply current at 5 nA (uA) | at most 24 at tt | 4.91 | 3.42 | 8.27 | top, extracted |
 | Period at 5 nA (us) | | 1528 | 1391 | 1665 | top, extracted |
-| A at the phi_n crossing, start of T_u (mV) | | -1.16 | -1.00 | -1.32 | top, extracted |
-| C below vdd at the start of T_u (mV) | | 0.57 | 0.59 | 0.59 | top, extracted |
-| A at the start of T_u, 1 ns step (mV) | at most 1 | 0.73 | 0.59 | 0.86 | reset, schematic |
-| C below vdd at the start of T_u, 1 ns step (mV) | at most 1 | 0.23 | 0.12 | 0.33 | reset, schematic |
-| Margin of A below A_hi during T_c (V) | at least 0.5 | 1.03 | 0.96 | 1.12 | reset, schematic |
-| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | | | 0.028 | sweep, extracted |
-| Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, schematic |
-| Fourth state started with C at vdd reaches cycling | yes | yes | yes | yes | states, schematic |
+| A at the phi_n crossing, start of T_u, worst cycle (mV) | | -1.16 | -1.00 | -1.32 | top, extracted |
+| C below vdd at the start of T_u, worst cycle (mV) | | 0.57 | 0.59 | 0.59 | top, extracted |
+| A at the start of T_u, 1 ns step (mV) | at most 1 | 0.67 | 0.53 | 0.79 | reset, extracted |
+| C below vdd at the start of T_u, 1 ns step (mV) | at most 1 | 0.23 | 0.12 | 0.33 | reset, extracted |
+| Margin of A below A_hi during T_c (V) | at least 0.5 | 1.03 | 0.96 | 1.11 | reset, extracted |
+| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.017 | 0.035 | 0.028 | sweep, extracted |
+| Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, extracted |
+| Fourth state started with C at vdd reaches cycling | yes | yes | yes | yes | states_high, extracted |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
 | Recovery after a 5 us collapse (us) | at most 20 | 2.5 | 3.1 | 1.9 | startup, schematic |
-| A_hi comparator input noise (uV rms) | at most 300 | 114 | | | noise, extracted |
-| C_lo comparator input noise (uV rms) | at most 300 | 60 | | | noise, extracted |
-| Reset comparator input noise (uV rms) | at most 300 | 155 | | | noise, extracted |
-| Charge added to A over its swing (fF) | at most 20 | 14.4 | | 14.4 | nodes, extracted |
-| Charge added to C over its swing (fF) | at most 15 | 12.7 | | 12.4 | nodes, extracted |
+| A_hi comparator input noise (uV rms) | at most 300 | 114 | 107 | 127 | noise, extracted |
+| C_lo comparator input noise (uV rms) | at most 300 | 60 | 56 | 68 | noise, extracted |
+| Reset comparator input noise (uV rms) | at most 300 | 155 | 145 | 171 | noise, extracted |
+| Charge added to A over its swing (fF) | at most 20 | 14.3 | 14.4 | 14.4 | nodes, extracted |
+| Charge added to C over its swing (fF) | at most 15 | 12.7 | 13.2 | 12.4 | nodes, extracted |
 | Leakage into A at 70 C (pA) | at most 2 | 1.62 | 1.18 | 5.39 (missed) | nodes, extracted |
 | Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.71 | 0.73 | 0.71 | nodes, extracted |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 0.83 | | | cal, extracted |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 0.98 | | | cal, extracted |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
-In 30 mismatch samples at tt the reset testbench gave A from 0.71 to 0.76 mV and C from
-0.22 to 0.23 mV at the start of T_u, and a margin of at least 1.02 V (schematic). Each
-drawn block is also judged alone in its own configuration:
+In 30 mismatch samples at tt (same CI run) the duty error ran from 0.106 to 0.340 point,
+and the reset testbench gave A from 0.65 to 0.69 mV and C from 0.22 to 0.23 mV at the
+start of T_u, and a margin of at least 1.01 V. Each drawn block is also judged alone in
+its own configuration, extracted (same CI run):
 
 | Block | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -87,28 +89,38 @@ The kit's transistor model has no Newton limiting, so ngspice needs help to foll
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
 bridges from the sequencer RTL switch in 5 ns, and the testbenches step every few ns while
-the supplies ramp. doc/failures.rst gives the attempts and their outcomes.
+the supplies ramp. The transient testbenches use ngspice's KLU solver, which gives the
+same timepoints and figures as the default solver in top at 2.4 times the speed; the
+noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
+doc/failures.rst gives the attempts and their outcomes.
 
-The cal run at 20 nA gives code 677 against 683 for the bench ratio of 1.333 (0.83%, limit
-2% at tt), with done and valid high and the plates between -0.07 V and 3.30 V. A starts
-T_u at -1.54, 0.20 and -1.05 mV in sets 1, 2 and 3. That run is `signoff sim` of the cal
-testbench with the drawn cells extracted, on commit 020eb6b with the cal testbench's step
-held within 0.25 us as committed after it. Moves wait 38 ticks after pwm rises (0.76 us at
-50 MHz); no cal run at 50 MHz has been made.
+The cal run at 20 nA in the same CI run gives code 676 against 683 for the bench ratio of
+1.333 (0.98%, limit 2% at tt), with done and valid high, the top plate between -0.072 V
+and 3.300 V, the bottom plate between -0.069 V and 3.421 V, and A at the start of T_u at
+-1.52, -1.40 and -1.45 mV in sets 1, 2 and 3. Moves wait 38 ticks after pwm rises (0.76 us
+at 50 MHz). `make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns, on the tree
+of commit a1ce6cf) completes with code 693 (1.51%, with ten times the share of fixed time
+of the 20 nA run), done and valid high, the top plate between -0.068 V and 3.297 V, the
+bottom plate between -0.064 V and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the
+start of T_u in sets 1, 2 and 3.
 
-A fine-step reference of the top testbench (`make reference`, 5 ns step, schematic cells,
-outside CI) completed at ff_hot in about an hour and agrees with the usual step in every
-measured cycle: duty 43.1296% against 43.130%, A at the phi_n crossing -1.404 mV against
--1.405 mV and C 0.638 mV against 0.636 mV below vdd. No reset ended early in it. The
-reference at tt and ss_cold had not finished when these figures were written.
+A fine-step reference of the top testbench (`make reference`, 5 ns step against the usual
+period/5000, drawn cells extracted, outside CI, with the testbench, step source and solver
+of commit a239f17) completed at tt, ss_cold and ff_hot in about 75 minutes each and agrees
+with the usual step in every measured cycle: duty within 0.001 point (ff_hot cycle 1:
+43.119% against 43.120%), A at the phi_n crossing within 0.0012 mV and C within 0.0015 mV.
+Every reset in it ended normally. doc/crossings.rst holds the short testbenches at the
+crossings of the ranges (`make crossings` on the tree of commit 0463103): every row is met
+there but leakage_a at ff_hot_low (3.26 pA).
 
-The `.ci/run` of commit 7f5d63b on a clean clone with an empty HOME ran for more than an
-hour on 8 cores, far over the 30-minute aim. With the drawn cells extracted, the sweep at
-ss_cold took 33 minutes for its 1 nA run alone and was still running at its 60-minute
-limit, which is now 120 minutes. The states testbench at ss_cold, now five runs in one
-deck, was still running at its 30-minute limit, which is now 90 minutes. Every other row
-of that run was met or is listed in signoff/pending. The extracted ladder, with about a thousand small wiring
-capacitors, is the first suspect for the slower runs.
+The `.ci/run` of commit 0463103 on a clean clone with an empty HOME passed (exit 0) in
+1857 s (31 minutes) on 8 cores, just over the 30-minute aim: comparators, ladder and
+switches SIGNOFF PASS, pithue SIGNOFF OPEN with every failed item on signoff/pending. In
+that run signoff started the runs in the order of the specification's rows, so the cal
+testbench (one run at tt, about 21 minutes, its step bound by the 5 MHz clock's events)
+starts only after the 33 top runs, about 13 minutes in, and ends last. Before KLU and the
+shorter testbenches (doc/failures.rst, "CI over its time limit"), the run of 7f5d63b took
+82 minutes with two time-outs, and the next was stopped at CI's two-hour limit.
 
 ## Ports
 
@@ -145,9 +157,10 @@ each configuration in signoff/):
 `.ci/run` installs the Debian packages that are missing, builds the netlists, the layouts
 and the sequencer, prints signoff/pending and runs `make test`.
 
-Three longer jobs run outside CI. `make reference` runs the top testbench at a 5 ns step
+Four longer jobs run outside CI. `make reference` runs the top testbench at a 5 ns step
 and at its usual step at each corner, `make crossings` runs the short testbenches at the
-crossings of the supply, temperature and process ranges and writes doc/crossings.rst, and
+crossings of the supply, temperature and process ranges and writes doc/crossings.rst,
+`make cal-top-clock` runs the cal testbench with the sequencer clocked at 50 MHz, and
 `make pictures` renders the drawn blocks into doc/layout.
 
 ## Layout of the repository
