@@ -99,4 +99,14 @@ test states-missing {a missing state fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*no table at*}
 
+test states-unknown-case {an unknown case name fails} -setup {
+    file mkdir $folder
+    write_settings $folder
+    write_state [file join $folder states_fourth_high.dat] 376 161 3
+} -body {
+    run_states $folder fourth_hihg
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*unknown case fourth_hihg*}
+
 cleanupTests
