@@ -34,7 +34,7 @@ The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn
 and every testbench of the macro simulates their extracted netlists. The other blocks are
 schematics with junction areas, and the wiring between blocks is still an estimate. The
 figures below come from the `.ci/run` of commit 0463103 on a clean clone (`signoff run`
-of signoff/pithue.toml), each named in the last column with its testbench; "extracted"
+of signoff/pithue.toml; the run of 8ba7ccd printed the same figures), each named in the last column with its testbench; "extracted"
 means the drawn cells extracted and the rest as schematics. The sequencer figure is from
 its Icarus run.
 
@@ -113,14 +113,16 @@ Every reset in it ended normally. doc/crossings.rst holds the short testbenches 
 crossings of the ranges (`make crossings` on the tree of commit 0463103): every row is met
 there but leakage_a at ff_hot_low (3.26 pA).
 
-The `.ci/run` of commit 0463103 on a clean clone with an empty HOME passed (exit 0) in
-1857 s (31 minutes) on 8 cores, just over the 30-minute aim: comparators, ladder and
-switches SIGNOFF PASS, pithue SIGNOFF OPEN with every failed item on signoff/pending. In
-that run signoff started the runs in the order of the specification's rows, so the cal
-testbench (one run at tt, about 21 minutes, its step bound by the 5 MHz clock's events)
-starts only after the 33 top runs, about 13 minutes in, and ends last. Before KLU and the
-shorter testbenches (doc/failures.rst, "CI over its time limit"), the run of 7f5d63b took
-82 minutes with two time-outs, and the next was stopped at CI's two-hour limit.
+The `.ci/run` of commit 8ba7ccd on a clean clone with an empty HOME, on an otherwise idle
+machine, passed (exit 0) in 1497 s (25 minutes) on 8 cores, inside the 30-minute aim; the
+same run of 0463103 took 1857 s (31 minutes), so the margin is small. comparators, ladder
+and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with every failed item on
+signoff/pending. In those runs signoff started the runs in the order of the
+specification's rows, so the cal testbench (one run at tt, about 21 minutes, its step
+bound by the 5 MHz clock's events) starts only after the 33 top runs and ends last. Before
+KLU and the shorter testbenches (doc/failures.rst, "CI over its time limit"), the run of
+7f5d63b took 82 minutes with two time-outs, and the next was stopped at CI's two-hour
+limit.
 
 ## Ports
 
