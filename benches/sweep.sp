@@ -16,7 +16,7 @@ PITHUE sweep testbench, duty cycle from 1 nA to 20 nA per diode at a fixed ratio
 * Steps stay within 300 ns, as in the top testbench at 5 nA. At 1 nA, steps of 2.5 us put
 * a Schmitt flip inside one step and ngspice stopped.
 .tran 20n {tstop} 0 {min(period / 3000, 300n)}
-.save v(pwm)
+.save v(pwm) v(a) v(c) v(xcore.v_hi) v(xcore.v_lo)
 
 .control
 set num_threads=1
@@ -32,7 +32,11 @@ foreach current 1n 2n 5n 10n 20n
   reset
   run
   let pwm = v(pwm)
-  wrdata sweep_{$current}.dat pwm
+  let a = v(a)
+  let c = v(c)
+  let v_hi = v(xcore.v_hi)
+  let v_lo = v(xcore.v_lo)
+  wrdata sweep_{$current}.dat pwm a c v_hi v_lo
 end
 .endc
 .end

@@ -1,7 +1,8 @@
 # Edge and duty measurements on ngspice wrdata tables
 
 namespace eval waveform {
-    namespace export read_table column crossings cycles duty mean value_at
+    namespace export read_table column difference crossings last_crossing departure \
+        cycles duty mean value_at
 }
 
 # READ A TABLE
@@ -29,7 +30,7 @@ proc waveform::read_table {path} {
             error "$path: line [expr {$count + 2}] has [llength $values] values for [llength $names] names"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "$path: '$value' on line [expr {$count + 2}] is no number"
             }
             dict lappend table $name $value
@@ -40,6 +41,17 @@ proc waveform::read_table {path} {
         error "$path: fewer than two rows"
     }
     return $table
+}
+
+# Tcl reads nan and inf as doubles, and a comparison with nan is silently false.
+proc waveform::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {$value * 0.0 == 0.0}} zero]} {
+        return 0
+    }
+    return $zero
 }
 
 proc waveform::column {table name} {
@@ -74,6 +86,46 @@ proc waveform::crossings {times values level direction} {
         set previous_value $value
     }
     return $result
+}
+
+proc waveform::difference {values references} {
+    if {[llength $values] != [llength $references]} {
+        error "[llength $values] values against [llength $references] references"
+    }
+    return [lmap value $values reference $references {expr {$value - $reference}}]
+}
+
+# LAST CROSSING IN A WINDOW
+# The last crossing between start and stop, so that ringing before the final
+# approach to the level is passed over
+proc waveform::last_crossing {times values level direction start stop} {
+    set found {}
+    foreach time [crossings $times $values $level $direction] {
+        if {$time > $start && $time < $stop} {
+            set found $time
+        }
+    }
+    if {$found eq {}} {
+        error "no $direction through $level between $start and $stop"
+    }
+    return $found
+}
+
+# DEPARTURE FROM REST
+# Time at which a ramp leaves rest: the line through its last crossings of near
+# and far before stop, extrapolated back to rest. Both levels lie on the side
+# that the ramp moves to, near the closer to rest.
+proc waveform::departure {times values rest near far start stop} {
+    if {$rest < $near && $near < $far} {
+        set direction rise
+    } elseif {$rest > $near && $near > $far} {
+        set direction fall
+    } else {
+        error "levels $near and $far do not lie in order on one side of $rest"
+    }
+    set far_time [last_crossing $times $values $far $direction $start $stop]
+    set near_time [last_crossing $times $values $near $direction $start $far_time]
+    return [expr {$near_time - ($near - $rest) * ($far_time - $near_time) / ($far - $near)}]
 }
 
 # CYCLES

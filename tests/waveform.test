@@ -50,6 +50,45 @@ test cycles-missing-fall {a rise with no fall before the next rise fails} -body 
     waveform::cycles {1.0 2.0 3.0} {1.5}
 } -returnCodes error -match glob -result {no falling edge*}
 
+test difference {sample by sample} -body {
+    waveform::difference {1.0 2.5 4.0} {0.5 0.5 1.0}
+} -result {0.5 2.0 3.0}
+
+test difference-lengths {columns of unequal length fail} -body {
+    waveform::difference {1.0 2.0} {0.5}
+} -returnCodes error -match glob -result {2 values against 1 references}
+
+# A ramp that rises past 1.0 once, falls back and rises past it again at 7.5
+test last-crossing {the last of two crossings in the window} -body {
+    format %.4f [waveform::last_crossing {0 2 4 6 8 10} {0.0 2.0 0.0 0.0 2.0 2.0} 1.0 rise 0.0 10.0]
+} -result 7.0000
+
+test last-crossing-window {a crossing after the window is passed over} -body {
+    format %.4f [waveform::last_crossing {0 2 4 6 8 10} {0.0 2.0 0.0 0.0 2.0 2.0} 1.0 rise 0.0 5.0]
+} -result 1.0000
+
+test last-crossing-none {no crossing in the window fails} -body {
+    waveform::last_crossing {0 2 4 6 8 10} {0.0 2.0 0.0 0.0 2.0 2.0} 1.0 fall 4.0 10.0
+} -returnCodes error -match glob -result {no fall through 1.0 between 4.0 and 10.0}
+
+# Rest at 0.1 until 3, then 0.2 per unit, after a bump to 0.6 at 1
+test departure-rise {a rising ramp leaves rest at 3, not at the bump} -body {
+    format %.4f [waveform::departure {0 1 2 3 5 7} {0.1 0.6 0.1 0.1 0.5 0.9} 0.1 0.2 0.5 0.0 7.0]
+} -result 3.0000
+
+# Rest at 3.3 until 2, then -0.5 per unit
+test departure-fall {a falling ramp leaves rest at 2} -body {
+    format %.4f [waveform::departure {0 2 4 6} {3.3 3.3 2.3 1.3} 3.3 3.0 2.0 0.0 6.0]
+} -result 2.0000
+
+test departure-order {levels on both sides of rest fail} -body {
+    waveform::departure {0 2 4 6} {3.3 3.3 2.3 1.3} 3.3 3.4 2.0 0.0 6.0
+} -returnCodes error -match glob -result {levels 3.4 and 2.0 do not lie*}
+
+test table-nan {nan in a table fails} -body {
+    waveform::read_table [file join [testsDirectory] cases sweep_nan.dat]
+} -returnCodes error -match glob -result {*'nan' on line 4 is no number}
+
 test mean-ramp {mean of a ramp from 0 to 4 over its middle half} -body {
     format %.4f [waveform::mean {0 1 2 3 4} {0 1 2 3 4} 1.0 3.0]
 } -result 2.0000
