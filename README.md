@@ -85,6 +85,43 @@ overlap halves the gate-edge current of the short's PMOS into A. The leakage int
 ff_hot is still over its limit, mostly from the calcap switch to A, and signoff/pending
 lists it with every other open item.
 
+The sweep testbench also splits its measured cycle into the two ramps and four fixed
+times. The hold runs from the pwm rise until C leaves vdd, the C_lo delay from C crossing
+v_lo to the pwm fall, the reset from the pwm fall until A leaves vss, and the A_hi delay
+from A crossing v_hi to the next pwm rise. A node leaves its rest level where the line
+through its crossings of 50 mV and 250 mV from that level meets it. The ramp-only duty
+keeps the two ramps alone, and the delay share is the duty less the duty of the cycle
+without the two comparator delays. The figures below come from `signoff sim` of the sweep
+testbench at each corner on commit 51682ff, with the drawn cells extracted and the rest as
+schematics. The bench-implied duty is 42.857% at every current.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A_hi delay at 20 nA (us) | 0.88 | 1.18 | 0.58 |
+| C_lo delay at 20 nA (us) | 1.06 | 1.37 | 0.72 |
+| Reset at 20 nA (us) | 1.45 | 1.95 | 0.94 |
+| Hold at 20 nA (us) | 0.68 | 0.87 | 0.47 |
+| Fixed time at 20 nA (us) | 4.06 | 5.37 | 2.71 |
+| Duty at 20 nA (%) | 43.107 | 43.094 | 43.113 |
+| Ramp-only duty at 20 nA (%) | 43.110 | 43.117 | 43.108 |
+| Share of the fixed time at 20 nA (points) | -0.004 | -0.022 | 0.005 |
+| Share of the comparator delays at 20 nA (points) | 0.059 | 0.077 | 0.038 |
+| Share of the fixed time at 5 nA (points) | 0.013 | 0.012 | 0.010 |
+| Share of the comparator delays at 5 nA (points) | 0.019 | 0.028 | 0.008 |
+| Duty spread from 1 nA to 20 nA (points) | 0.017 | 0.035 | 0.028 |
+| Ramp-only duty spread from 1 nA to 20 nA (points) | 0.001 | 0.001 | 0.026 |
+
+The hold and the C_lo delay lengthen T_l while the reset and the A_hi delay lengthen the
+rest of the cycle, and near the bench duty of 43% the two nearly cancel. The fixed time
+therefore moves the duty by at most 0.022 point at any current, although at 20 nA it is
+2.7 to 5.4 us against the 1 us that the budgets assume. At tt and ss_cold nearly all of
+the duty spread comes from the fixed time. At ff_hot nearly all of it is in the ramps
+themselves, as a leakage at 70 C would make it, and this testbench does not separate the
+leakage. At low current the hold, the reset and the A_hi delay gain a part that grows as
+1/I, as a ramp that starts a few millivolts past its rest level (A sits about 1 mV below
+vss when phi_n opens) or a comparator that trips just past its tap would give. That part scales with the ramp
+and moves no duty spread.
+
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
