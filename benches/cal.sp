@@ -57,7 +57,7 @@ cload_valid valid 0 5f
 * it stopped at 0.44 ms with steps of up to 0.25 us and at 4.88 ms with 0.15 us, and it
 * completes with 0.1 us, as it does with 0.25 us and the default sparse solver.
 .tran 100n {tstop} 0 0.1u
-.save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.xcal.top) v(xpithue.xcore.xcal.bottom)
+.save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.top) v(xpithue.xcore.xcal.bottom)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(valid)
 
@@ -105,8 +105,8 @@ let a_start_mv_set3 = a_set3 * 1000
 print a_start_mv_set1 a_start_mv_set2 a_start_mv_set3
 
 * CAPACITOR PLATES OVER THE RUN
-meas tran top_max_v max v(xpithue.xcore.xcal.top) from=$&release_v to=$&read_time
-meas tran top_min_v min v(xpithue.xcore.xcal.top) from=$&release_v to=$&read_time
+meas tran top_max_v max v(xpithue.xcore.top) from=$&release_v to=$&read_time
+meas tran top_min_v min v(xpithue.xcore.top) from=$&release_v to=$&read_time
 meas tran bottom_max_v max v(xpithue.xcore.xcal.bottom) from=$&release_v to=$&read_time
 meas tran bottom_min_v min v(xpithue.xcore.xcal.bottom) from=$&release_v to=$&read_time
 .endc

@@ -4,14 +4,16 @@ PITHUE nodes testbench, charge and leakage that the macro adds to A and C
 
 * PART 1 HOLDS T_U AND MOVES A, PART 2 HOLDS T_L AND MOVES C
 * In part 2 A is driven along with C, so the short carries nothing and each source
-* delivers the charge of its own node. Steps of at most 20 ns keep ngspice from
+* delivers the charge of its own node. Each node moves one way only, in four ramp
+* segments with a plateau for leakage after each of the first three. After a step
+* against the ramp, the comparator on A let its load node creep back for hundreds of us,
+* and the coupled current read as 1 pA of leakage 30 us later. Steps of at most 20 ns keep ngspice from
 * stalling when the comparators switch on the ramps; 5 ns gave the same figures to
 * four digits at the three corners.
 .param part=1
 .param n0=0 p0={part == 1 ? 1 : 0}
 .param v_hi={43 / 66 * vdd} v_lo={23 / 66 * vdd}
 .param a_top={v_hi - 0.05} c_bottom={v_lo + 0.05}
-.csparam a_swing={a_top} c_swing={vdd - c_bottom}
 .ic v(xcore.n)={n0 * vdd} v(xcore.nb)={(1 - n0) * vdd}
 .ic v(xcore.p)={p0 * vdd} v(xcore.pb)={(1 - p0) * vdd}
 
@@ -25,19 +27,42 @@ xcore vdd vdd_core 0 a c cal_u cal_l pwm pithue_core
 cload pwm 0 5f
 
 * NODE DRIVERS
-* A slow ramp over the swing from 20 us to 120 us, then three plateaus for leakage.
-.param c_end={part == 1 ? vdd : c_bottom}
-.param c_1={part == 1 ? vdd : 0.95 * vdd} c_2={part == 1 ? vdd : 0.7 * vdd} c_3={part == 1 ? vdd : 0.4 * vdd}
-.param a_start={part == 1 ? 0 : vdd} a_end={part == 1 ? a_top : c_bottom}
-.param a_1={part == 1 ? 0 : c_1} a_2={part == 1 ? 0.3 * vdd : c_2} a_3={part == 1 ? 0.6 * vdd : c_3}
-va a_in 0 pwl 0 {a_start} 20u {a_start} 120u {a_end} 130u {a_1} 160u {a_1}
-+ 170u {a_2} 200u {a_2} 210u {a_3} 240u {a_3}
+* Levels x0 to x4 of the moving node, with the same slope on every segment (the whole
+* swing in 100 us) and 30 us plateaus at x1, x2 and x3. A segment of no length takes 1 ns.
+.param x0_1=0 x1_1=0 x2_1={0.3 * vdd} x3_1={0.6 * vdd} x4_1={a_top}
+.param x0_2={vdd} x1_2={0.95 * vdd} x2_2={0.7 * vdd} x3_2={0.4 * vdd} x4_2={c_bottom}
+.param hold=30u t0=20u
+.param k_1={100u / abs(x4_1 - x0_1)}
+.param t1_1={t0 + max(abs(x1_1 - x0_1) * k_1, 1n)} t1h_1={t1_1 + hold}
+.param t2_1={t1h_1 + max(abs(x2_1 - x1_1) * k_1, 1n)} t2h_1={t2_1 + hold}
+.param t3_1={t2h_1 + max(abs(x3_1 - x2_1) * k_1, 1n)} t3h_1={t3_1 + hold}
+.param t4_1={t3h_1 + max(abs(x4_1 - x3_1) * k_1, 1n)}
+.csparam t1_1_v={t1_1} t1h_1_v={t1h_1} t2_1_v={t2_1} t2h_1_v={t2h_1}
+.csparam t3_1_v={t3_1} t3h_1_v={t3h_1} t4_1_v={t4_1}
+.param k_2={100u / abs(x4_2 - x0_2)}
+.param t1_2={t0 + max(abs(x1_2 - x0_2) * k_2, 1n)} t1h_2={t1_2 + hold}
+.param t2_2={t1h_2 + max(abs(x2_2 - x1_2) * k_2, 1n)} t2h_2={t2_2 + hold}
+.param t3_2={t2h_2 + max(abs(x3_2 - x2_2) * k_2, 1n)} t3h_2={t3_2 + hold}
+.param t4_2={t3h_2 + max(abs(x4_2 - x3_2) * k_2, 1n)}
+.csparam t1_2_v={t1_2} t1h_2_v={t1h_2} t2_2_v={t2_2} t2h_2_v={t2h_2}
+.csparam t3_2_v={t3_2} t3h_2_v={t3h_2} t4_2_v={t4_2}
+.csparam t0_v={t0} a_swing={a_top} c_swing={vdd - c_bottom}
+.param x0={part == 1 ? x0_1 : x0_2} x1={part == 1 ? x1_1 : x1_2} x2={part == 1 ? x2_1 : x2_2}
+.param x3={part == 1 ? x3_1 : x3_2} x4={part == 1 ? x4_1 : x4_2}
+.param t1={part == 1 ? t1_1 : t1_2} t1h={part == 1 ? t1h_1 : t1h_2} t2={part == 1 ? t2_1 : t2_2}
+.param t2h={part == 1 ? t2h_1 : t2h_2} t3={part == 1 ? t3_1 : t3_2} t3h={part == 1 ? t3h_1 : t3h_2}
+.param t4={part == 1 ? t4_1 : t4_2} tstop={max(t4_1, t4_2) + 5u}
+.param c0={part == 1 ? vdd : x0} c1={part == 1 ? vdd : x1} c2={part == 1 ? vdd : x2}
+.param c3={part == 1 ? vdd : x3} c4={part == 1 ? vdd : x4}
+va a_in 0 pwl 0 {x0} {t0} {x0} {t1} {x1} {t1h} {x1} {t2} {x2} {t2h} {x2} {t3} {x3} {t3h} {x3} {t4} {x4}
 ra a_in a 1k
-vc c_in 0 pwl 0 {vdd} 20u {vdd} 120u {c_end} 130u {c_1} 160u {c_1}
-+ 170u {c_2} 200u {c_2} 210u {c_3} 240u {c_3}
+vc c_in 0 pwl 0 {c0} {t0} {c0} {t1} {c1} {t1h} {c1} {t2} {c2} {t2h} {c2} {t3} {c3} {t3h} {c3} {t4} {c4}
 rc c_in c 1k
 
-.tran 20n 240u 0 20n
+* The currents judged here are a few pA. ngspice's default gmin of 1 pS puts currents of
+* that size on every junction in a transient, so it is held far below them.
+.option gmin=1e-18
+.tran 20n {tstop} 0 20n
 .save i(va) i(vc)
 
 .control
@@ -45,10 +70,17 @@ set num_threads=1
 alterparam part=1
 reset
 run
-meas tran charge_a integ i(va) from=20u to=120u
-meas tran leak_a1 find i(va) at=159u
-meas tran leak_a2 find i(va) at=199u
-meas tran leak_a3 find i(va) at=239u
+let at1 = t1h_1_v - 1u
+let at2 = t2h_1_v - 1u
+let at3 = t3h_1_v - 1u
+meas tran q1 integ i(va) from=$&t0_v to=$&t1_1_v
+meas tran q2 integ i(va) from=$&t1h_1_v to=$&t2_1_v
+meas tran q3 integ i(va) from=$&t2h_1_v to=$&t3_1_v
+meas tran q4 integ i(va) from=$&t3h_1_v to=$&t4_1_v
+meas tran leak_a1 find i(va) at=$&at1
+meas tran leak_a2 find i(va) at=$&at2
+meas tran leak_a3 find i(va) at=$&at3
+let charge_a = q1 + q2 + q3 + q4
 let c_a_ff = -charge_a / a_swing * 1e15
 let leak_a_pa = abs(leak_a1) * 1e12
 if abs(leak_a2) * 1e12 > leak_a_pa
@@ -62,12 +94,19 @@ print c_a_ff leak_a_pa
 alterparam part=2
 reset
 run
-meas tran charge_c integ i(vc) from=20u to=120u
+let at1 = t1h_2_v - 1u
+let at2 = t2h_2_v - 1u
+let at3 = t3h_2_v - 1u
+meas tran q1 integ i(vc) from=$&t0_v to=$&t1_2_v
+meas tran q2 integ i(vc) from=$&t1h_2_v to=$&t2_2_v
+meas tran q3 integ i(vc) from=$&t2h_2_v to=$&t3_2_v
+meas tran q4 integ i(vc) from=$&t3h_2_v to=$&t4_2_v
 * In T_l A is shorted to C, so the leakage is the sum of the currents into both.
 let i_ac = i(va) + i(vc)
-meas tran leak_c1 find i_ac at=159u
-meas tran leak_c2 find i_ac at=199u
-meas tran leak_c3 find i_ac at=239u
+meas tran leak_c1 find i_ac at=$&at1
+meas tran leak_c2 find i_ac at=$&at2
+meas tran leak_c3 find i_ac at=$&at3
+let charge_c = q1 + q2 + q3 + q4
 let c_c_ff = charge_c / c_swing * 1e15
 let leak_c_pa = abs(leak_c1) * 1e12
 if abs(leak_c2) * 1e12 > leak_c_pa

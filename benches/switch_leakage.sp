@@ -7,7 +7,19 @@ PITHUE switch leakage testbench, off-leakage into A and C and the on-resistance 
 
 vvdd vdd_in 0 {vdd}
 rvdd vdd_in vdd 2
-xdut vdd 0 a c phi_n phi_pb sh sh_b switches
+xdut vdd 0 a c phi_n phi_pb sh sh_b v_hi top g1 g1b switches
+
+* LADDER TAP AND PARKED PLATE
+* v_hi through the ladder's tap resistance, and the top plate on vss through the park
+* resistor of calcap, with its switch to A off
+vv_hi v_hi_in 0 {43 / 66 * vdd}
+rv_hi v_hi_in v_hi 375k
+cv_hi v_hi 0 1.2p
+rtop top 0 200k
+vg1 g1_in 0 0
+rg1 g1_in g1 1k
+vg1b g1b_in 0 {vdd}
+rg1b g1b_in g1b 1k
 
 * NODE DRIVERS
 va a_in 0 {a_level * vdd}
@@ -43,10 +55,16 @@ end
 
 * C IN T_L, A DRIVEN WITH C
 * The short is on in T_l, so A and C are one node and both currents count. The short
-* off is run too, because its gate edges leak differently.
+* off is run too, because its gate edges leak differently, at the levels where it opens.
+* Above v_hi with the short off the A well would be forward-biased, a state the core
+* never enters, since A rises past v_hi only in T_l.
 set leaks_c = ( )
 foreach short 1 0
-  foreach level 0.95 0.7 0.4
+  set levels = ( 0.95 0.7 0.4 )
+  if $short = 0
+    set levels = ( 0.6 0.4 )
+  end
+  foreach level $levels
     alterparam a_level=$level
     alterparam c_level=$level
     alterparam sh_level=$short

@@ -52,50 +52,50 @@ schematics. A cell with no value means the run gave none.
      - 2.0349
    * - reset_a_start
      - mV
-     - 0.529837
-     - 0.69890748571
-     - 0.31121642857
-     - 0.67368631429
-     - 0.66020367143
+     - 0.602244
+     - 0.78571451429
+     - 0.38418885714
+     - 0.75325140286
+     - 0.73984624
    * - reset_c_start
      - mV
-     - 0.12485714286
-     - 0.184
-     - 0.189
-     - 0.21614285714
-     - 0.24157142857
+     - 0.12585714286
+     - 0.185
+     - 0.19
+     - 0.21714285714
+     - 0.24257142857
    * - reset_a_margin
      - V
-     - 0.9584365
-     - 1.119935
-     - 0.932425
-     - 1.031722
-     - 1.030928
+     - 0.959015
+     - 1.12039
+     - 0.933408
+     - 1.032043
+     - 1.030687
    * - node_charge_a
      - fF
-     - 14.397036277
-     - 14.213664158
-     - 14.842948449
-     - 14.265095238
-     - 14.488457143
+     - 14.536294175
+     - 14.362202903
+     - 15.030136106
+     - 14.405712369
+     - 14.629002845
    * - node_charge_c
      - fF
-     - 13.159454893
-     - 12.312119208
-     - 13.110004773
-     - 12.527247619
-     - 12.892680952
+     - 14.378933795
+     - 13.518399683
+     - 14.262079666
+     - 13.711608095
+     - 14.075517619
    * - leakage_a
      - pA
-     - 1.180659
-     - 1.181204
-     - 3.262469
-     - 1.624375
-     - 1.624864
+     - 0.06598287
+     - 0.0723163
+     - 0.597344
+     - 0.1765634
+     - 0.176554
    * - leakage_c
      - pA
-     - 0.7274578
-     - 0.7485474
-     - 0.7677598
-     - 0.7074569
-     - 0.7094728
+     - 0.1162507
+     - 0.1296177
+     - 0.242774
+     - 0.1191614
+     - 0.1191742

@@ -144,9 +144,11 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - Leakage into A at ff_hot and 70 C is 7.25 pA against 2 pA, from the short's PMOS
        and the calcap top-to-A switch.
      - serious
-     - Not fixed. The switches are drawn and simulated extracted (1.8 pA from the switches
-       alone at ff_hot). W and L do not reach 2 pA (doc/failures.rst gives the attempts).
-     - row leakage_a (pending), switches configuration rows leakage_a and leakage_c
+     - The PMOS drains on A sit in a well of their own, held at v_hi while the short is
+       off and at vdd while it is on, each in series with a PMOS in the vdd well. The
+       plate switch to A is drawn with the other switches. 1.24 pA at ff_hot and 70 C,
+       extracted (three attempts in doc/failures.rst).
+     - row leakage_a (nodes), switches configuration rows leakage_a and leakage_c
    * - 12
      - In T_l A is shorted to C, but the nodes testbench judged only the current into C.
      - moderate
@@ -191,11 +193,22 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - rows reset_a_start, reset_c_start and reset_a_margin at every corner, and the
        same three over 30 samples (reset)
 
-Two more points of that review were weighed. The comparator delays (250 to 400 ns each at
-ss_cold) are inside the measured T_c of 0.9 to 2.0 us from the end of T_l to the start of
-T_u (reset testbench). Their share of the duty error is not separated yet. The calcap
-decode (about 60 HV devices) could move into the sequencer, which has the clock to order
-five switch enables, leaving calcap as five switches behind level shifters. The decode
-stays for now, because the move would need three more level shifters and ports on the
-core, and a cal run after any change of that path has so far been the hardest run to
-complete in ngspice. It remains the first candidate if the safe park needs a new decode.
+Two more points of that review were weighed.
+
+- The comparator delays and the rest of the fixed time are measured in the sweep
+  testbench, which splits its measured cycle into the two ramps and four fixed times. At
+  20 nA the fixed time is 2.7 to 5.4 us per cycle, three to five times the 1 us that the
+  budgets assumed. Its share in the duty is minor, because the hold and the C_lo delay
+  lengthen T_l while the reset and the A_hi delay lengthen the rest of the cycle, and
+  near the bench duty of 43% the two nearly cancel. It moves the duty by at most 0.022
+  point at any current and corner, and the comparator delays alone by at most 0.077
+  point. No row needed a fix. The cancellation holds only near the bench duty, and the
+  fixed time still weighs on the frequency and calibration budgets, which the model will
+  show (signoff sim of the sweep testbench at tt, ss_cold and ff_hot, drawn cells
+  extracted, before the A well was added).
+- The calcap decode (about 60 HV devices) could move into the sequencer, which has the
+  clock to order the switch enables, leaving calcap as switches behind level shifters.
+  The decode stays for now, because the move would need more level shifters and ports on
+  the core, and a cal run after any change of that path has so far been the hardest run
+  to complete in ngspice. Only the plate switch to A left calcap, for the A well. The
+  move remains the first candidate if the safe park needs a new decode.

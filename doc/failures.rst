@@ -56,20 +56,47 @@ Too much charge on C from the comparators
     13.5 fF at ss_cold, and the reset comparator's noise rises to 147 to 172 uV.
 
 Leakage into A above budget at ff_hot
-    With A at 0 V at the start of T_u, 7.25 pA flows into A at ff_hot and 70 C against the
+    With A at 0 V at the start of T_u, 7.25 pA flowed into A at ff_hot and 70 C against the
     2 pA budget, through the off PMOS drains on A (the short and the calcap top-to-A
-    switch), which see the full supply. Operating points of the short's PMOS alone at ff,
-    70 C and A = 0 V show where it comes from. 2.6 of its 3.3 pA leave through the n-well
-    (a gate-edge junction current that scales with W and not with L or the drain area).
-    Longer channels (attempt 1) only cut the channel part, 3.3 pA at L = 1 um against
-    2.7 pA at L = 4 um. The narrowest device, 0.15 um (attempt 2), halves it to 1.6 pA at
-    L = 2 um but quadruples the on-resistance, which the calibration's move timing cannot
-    take, and the two PMOS drains on A would still add up to about 3 pA. The drawn
-    switches are simulated with the kit's post-layout model setting, whose shorter gate
-    overlap halves that current, so with the extracted switches the nodes testbench gives
-    5.39 pA at ff_hot (the calcap schematic now carries most of it). The case stays open
-    until calcap's top-to-A switch is drawn or a topology is found that keeps the p+ drains
-    on A out of a well at vdd.
+    switch). Operating points of a single device at ff, 70 C and A = 0 V show that most of
+    it is gate-induced drain leakage into the well, which scales with W and grows steeply
+    with the gate-to-drain voltage (vdd minus A with the gate off at vdd), and does not
+    depend on the drain's area or perimeter. Longer channels (attempt 1) only cut the
+    channel part, 3.3 pA at L = 1 um against 2.7 pA at L = 4 um. The narrowest device,
+    0.15 um (attempt 2), halves it at four times the on-resistance. Drawing the switches
+    (post-layout model setting, shorter gate overlap) brought the nodes testbench to
+    5.39 pA, with the calcap switch to A, still a schematic, carrying most of it.
+
+    Attempt 3 changed the topology. The PMOS drains on A (the short's and the plate
+    switch's) now sit in a well of their own, which the switches cell holds at v_hi while
+    the short is off and at vdd while it is on, from the supplies through two PMOS (weak
+    on the v_hi side). Each of those PMOS is in series with a PMOS in the vdd well, whose
+    p+ faces C or the top plate when they reach vdd, and an NMOS holds each middle node
+    on vss while its switch is off. The plate switch to A moved from calcap into the
+    drawn switches cell. A first version with the short's middle node as the well (a
+    guard that followed C in T_l) added 3 fF to C, and 0.6 um wide devices in the short
+    added 2 fF of channel charge, so the short's two PMOS are 0.3 um by 0.45 um. The
+    extracted switches give 1.24 pA into A at ff_hot and 70 C, and the nodes testbench
+    the same (signoff sim of nodes at tt, ss_cold and ff_hot at 70 C, drawn cells
+    extracted), with C's charge at 13.5 to 14.4 fF against 15 fF. A rises past v_hi only
+    in T_l, with the short on, so the switch leakage testbench now runs its cases with the
+    short off at 0.6 and 0.4 vdd only. At 0.95 vdd with the short off the A well would be
+    forward-biased, a state the core never enters.
+
+Middle nodes of off switches drifting in the nodes testbench
+    The first middle nodes were left floating. In the nodes testbench one of them drifted
+    by 0.75 V over 240 us while the same switches alone held it, and the coupled current
+    read as 9 pA into A. ngspice's default gmin of 1 pS puts currents of that size on
+    every junction in a transient, and a tighter abstol or chgtol changed nothing. The
+    middle nodes are now held on vss by NMOS while their switch is off, and the nodes
+    testbench runs with gmin at 1e-18 S, since its figures are a few pA.
+
+Comparator settling read as leakage
+    The nodes testbench first stepped A down from the top of its ramp to 0 V and read the
+    current 30 us later. The A_hi comparator's load node then crept back towards vdd for
+    hundreds of us, and its gate-drain coupling put 1.0 pA into A at ff_hot (0.18 pA at
+    170 us, 0.03 pA at 870 us). Each node now moves one way only, in ramp segments with
+    the leakage plateaus between them, which gives the same node charge to 0.1 fF.
 
 Calibration capacitor pulled below vss when leaving set 1
     A move right after pwm fell discharged the capacitor, charged to minus vdd in set 1,

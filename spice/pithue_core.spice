@@ -18,12 +18,12 @@ xst_clo vdd vss clo_o vbp clo_b schmitt_p
 xlat_n vdd vss set rn n nb rs_latch
 xlat_p vdd vss set ahi p pb rs_latch
 xdrive vdd vss vbp n p chi clo_b phi_n phi_pb sh sh_b rn set pwm_hv drive
-xsw vdd vss a c phi_n phi_pb sh sh_b switches
+xsw vdd vss a c phi_n phi_pb sh sh_b v_hi top g1 g1b switches
 
 * CALIBRATION CAPACITOR
 xup_u vdd_core vdd vss cal_u cal_u_hv sg13g2_LevelUp
 xup_l vdd_core vdd vss cal_l cal_l_hv sg13g2_LevelUp
-xcal vdd vss a c cal_u_hv cal_l_hv calcap
+xcal vdd vss c cal_u_hv cal_l_hv top g1 g1b calcap
 
 * OUTPUT
 xdown vdd_core vss pwm_hv pwm level_down
@@ -32,8 +32,11 @@ xdown vdd_core vss pwm_hv pwm level_down
 * A and C are kept short in the floorplan; the other nets cross the macro.
 cw_a a vss 3f
 cw_c c vss 3f
-cw_v_hi v_hi vss 4f
+cw_v_hi v_hi vss 6f
 cw_v_lo v_lo vss 4f
+cw_top top vss 3f
+cw_g1 g1 vss 3f
+cw_g1b g1b vss 3f
 cw_vbn vbn vss 4f
 cw_vbp vbp vss 4f
 cw_ahi_o ahi_o vss 1f

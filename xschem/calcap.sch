@@ -6,10 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=a}
 C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=c}
 C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=cal_u}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=cal_l}
+C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=top}
+C {devices/opin.sym} -400 -90 0 0 {name=p8 lab=g1}
+C {devices/opin.sym} -400 -60 0 0 {name=p9 lab=g1b}
 T {DECODE} 0 -150 0 0 0.3 0.3 {}
 T {Moves go through park and land in T_l, where A and C are shorted and the capacitor of set 1
 holds almost no charge. Entering set 1 the top plate waits until the bottom plate is on C.
@@ -336,22 +338,11 @@ C {devices/lab_pin.sym} 1520 1530 0 0 {name=l283 lab=g5_sink}
 C {devices/lab_pin.sym} 1520 1500 0 0 {name=l284 lab=vss}
 T {limits the edge to a few ns next to the output, with a static gate} 1530 1540 0 0 0.15 0.15 {}
 T {SWITCHES AND CAPACITOR} 0 1710 0 0 0.3 0.3 {}
-T {A and C see only the switches' outer junctions, so their capacitance and leakage stay small.
-Long channels keep off-leakage under 2 pA per node at 70 C. Plate charge must settle within t_hold,
-so the set-1 path (top NMOS near vss, bottom PMOS near vdd) is about 41k in series at ss_cold.
+T {The top plate's switch to A is placed in the switches cell, next to the other devices on A and
+in the guard well. C sees only the switches' outer junctions, so its capacitance and leakage stay
+small. Plate charge must settle within t_hold, so the set-1 path (top NMOS near vss, bottom PMOS
+near vdd) is about 41k in series at ss_cold.
 Plate parasitics that follow C in set 1 (about 11 fF) set BOTTOM_PLATE of pithue_seq.} 0 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=MTAN l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1870 0 0 {name=l217 lab=a}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l218 lab=g1}
-C {devices/lab_pin.sym} 20 1930 0 0 {name=l219 lab=top}
-C {devices/lab_pin.sym} 20 1900 0 0 {name=l220 lab=vss}
-T {7k near vss at ss_cold: the top plate follows A to vss in T_c} 30 1940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1900 0 0 {name=MTAP l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 1870 0 0 {name=l221 lab=a}
-C {devices/lab_pin.sym} 280 1900 0 0 {name=l222 lab=g1b}
-C {devices/lab_pin.sym} 320 1930 0 0 {name=l223 lab=top}
-C {devices/lab_pin.sym} 320 1900 0 0 {name=l224 lab=vdd}
-T {narrowest: needed only near A_hi, where the NMOS fades; L of 2u cuts its leakage while A is near vdd} 330 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1900 0 0 {name=MTCN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1870 0 0 {name=l225 lab=c}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l226 lab=g2}
