@@ -108,7 +108,7 @@ below holds for the plan as first written, and the plan was changed as listed.
      - serious
      - Slower Schmitt loops (L = 4 um) and about 120 fF of HV gate capacitance on each
        Schmitt output, latch node, set and rn, with itl4=500 and trtol=1 in the simulator
-       options. The bridges from the sequencer RTL to the kit's buffers switch in 5 ns,
+       options. The bridges from the sequencer RTL to the kit's buffers switch in 20 ns,
        and the testbenches step every few ns while the supplies ramp.
      - rows function and function_typical at each corner, duty_error_mismatch over 30
        samples, calibration_transistors, and the sweep, states and nodes testbenches at

@@ -280,6 +280,15 @@ Calibration run stops after the moves wait for the short
     677, 0.83% from the bench ratio, and the plates stay between -0.07 V and 3.30 V
     (``signoff sim`` of the cal testbench on commit 020eb6b with that step).
 
+Calibration run stops at the move that leaves set 1 with the A well
+    With the plate switch to A in its own well, the cal testbench at tt stopped with
+    "timestep too small" at 4.906 ms, at the cal_u edge that leaves set 1, before the level
+    shifter's output moved (attempt 1, usual 0.1 us step). With 0.05 us steps it stopped
+    at the first cal_u edge at 0.441 ms (attempt 2). With the bridges' edges at 20 ns
+    instead of 5 ns and the usual step it completes with code 691 (1.22%), done and valid
+    high and the top plate between -0.052 V and 3.317 V (attempt 3, signoff sim of the cal
+    testbench at tt, drawn cells extracted).
+
 CI over its time limit
     The ``.ci/run`` of 7f5d63b on a clean clone took 82 minutes on 8 cores, and the sweep
     and states testbenches at ss_cold ran out of their time there; with their limits

@@ -26,10 +26,12 @@ abridge_out [cal_u_logic cal_l_logic code9_logic code8_logic code7_logic code6_l
 * the cal testbench (0.1 us) avoids the cut, and only moves every output 1 us later.
 * The deck sets cosim_delay: 1 us at 5 MHz, less where clock events bound the step.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pithue_seq.vvp"] delay={cosim_delay}
-* The bridges' edges take 5 ns, so ngspice follows each buffer's and level shifter's flip
+* The bridges' edges take 20 ns, so ngspice follows each buffer's and level shifter's flip
 * over several steps. With 0.2 ns edges the whole chain switched inside one step and the
-* cal run stopped at the first cal_u edge. The kit's buffers restore a real edge.
-.model core_output dac_bridge out_low=0 out_high={vdd_core} t_rise=5n t_fall=5n
+* cal run stopped at the first cal_u edge, and with 5 ns it stopped at the cal_u edge that
+* leaves set 1 once the plate switch to A had its own well. The kit's buffers restore a
+* real edge.
+.model core_output dac_bridge out_low=0 out_high={vdd_core} t_rise=20n t_fall=20n
 
 * OUTPUT BUFFERS
 xbuf_cal_u cal_u cal_u_in vdd_core vss sg13g2_buf_1

@@ -22,10 +22,10 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
       +------------------------------->+--------------+                    v
                                                                   drive (t_hold, ordering)
    a o------+----------------------------------------+                     |
-            |   switches: phi_n (A to vss), phi_p (C to vdd), short (A to C)
+            |   switches: phi_n (A to vss), phi_p (C to vdd), short, plate to A
    c o------+----------------------------------------+                     |
             |                                                      level_down --> pwm
-         calcap (1 pF, five switches) <-- sg13g2_LevelUp <-- cal_u, cal_l <-- pithue_seq
+         calcap (1 pF, four switches) <-- sg13g2_LevelUp <-- cal_u, cal_l <-- pithue_seq
 ```
 
 ## Results
@@ -80,10 +80,12 @@ its own configuration, extracted (same CI run):
 | switches | off-leakage into A and C at 70 C (pA) | at most 2 | 0.29 | 0.14 | 0.84 |
 
 Every drawn cell has zero DRC errors and an LVS match in its configuration's `signoff run`.
-The switches are simulated with the kit's post-layout model setting, whose shorter gate
-overlap halves the gate-edge current of the short's PMOS into A. The leakage into A at
-ff_hot is still over its limit, mostly from the calcap switch to A, and signoff/pending
-lists it with every other open item.
+The leakage into A is mostly gate-induced drain leakage of the PMOS drains on A, which
+grows steeply with the voltage between the off gate (at vdd) and A. Those drains (the
+short's and the plate switch's) therefore sit in a well of their own, held at v_hi while
+the short is off and at vdd while it is on, and each is in series with a PMOS in the vdd
+well that faces C or the top plate. The plate switch to A is drawn with the other switches,
+and the switches are simulated with the kit's post-layout model setting.
 
 The sweep testbench also splits its measured cycle into the two ramps and four fixed
 times. The hold runs from the pwm rise until C leaves vdd, the C_lo delay from C crossing
@@ -125,7 +127,7 @@ and moves no duty spread.
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
-bridges from the sequencer RTL switch in 5 ns, and the testbenches step every few ns while
+bridges from the sequencer RTL switch in 20 ns, and the testbenches step every few ns while
 the supplies ramp. The transient testbenches use ngspice's KLU solver, which gives the
 same timepoints and figures as the default solver in top at 2.4 times the speed; the
 noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
