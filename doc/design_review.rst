@@ -189,7 +189,9 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - A reset testbench at a 1 ns step judges A and C when T_u starts and the margin of
        A below A_hi during T_c, at every corner and in 30 samples. The top testbench at a
        5 ns step (make reference) ends every reset normally at tt, ss_cold and ff_hot.
-       Whether the early end of the first cut was physical or numerical is not settled.
+       The early end of the first cut is numerical: a restart from .ic of every node just
+       before it repeats the flip with the same options and loses it with a 1 ns step or
+       trtol=1 (doc/failures.rst). The latch needs no change.
      - rows reset_a_start, reset_c_start and reset_a_margin at every corner, and the
        same three over 30 samples (reset)
 

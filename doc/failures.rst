@@ -289,6 +289,25 @@ Calibration run stops at the move that leaves set 1 with the A well
     high and the top plate between -0.052 V and 3.317 V (attempt 3, signoff sim of the cal
     testbench at tt, drawn cells extracted).
 
+Reset cut short by a false latch flip at a 10 ns step
+    A top run of the first cut at ss_cold with a 10 ns maximum step completes, but its
+    reset at 4.846 ms lasts 0.27 us instead of 1.09 us. phi_n opens with C 0.20 V below
+    vdd, A starts T_u at 0.265 V, and the duty error reads 1.42 points against 0.28 at the
+    usual step. Within one step of 0.96 ns the N latch falls from 3.0 V to 0.21 V while set
+    and rn are low and chi is at 0.1 V. The flip is numerical. We restarted the circuit
+    with .ic from all its node voltages at 4.840 ms. With the same options the restart
+    flips the latch again and lands on the same values (n 0.2132 V, rn -14.02 mV) although
+    chi differs, so the solver and not an input sets that state. With a 1 ns maximum step
+    (gear or trap, reltol 1e-4 or 1e-5), and with a 10 ns step under trtol=1 or under
+    reltol=1e-5 and chgtol=1e-16, the latch holds and the reset lasts 1.098 us. T_u then
+    starts with A at -1.07 mV and C 0.65 mV below vdd, as in the other resets. At the chi
+    edge the t_hold ramp is kicked by -10 mV, rn and set stay within 0.05 mV, vdd dips by
+    0.1 mV and n stays above 2.9999 V. The 14 mV dip of rn comes with the flip and does not
+    precede it. The latch needs no change. The testbenches run with trtol=1, and an early
+    reset must be checked by a fine-step restart from .ic before it is trusted. These are
+    schematic runs of the first-cut circuit at commit 0110cc6, with scratch copies of the
+    top testbench deck outside CI.
+
 CI over its time limit
     The ``.ci/run`` of 7f5d63b on a clean clone took 82 minutes on 8 cores, and the sweep
     and states testbenches at ss_cold ran out of their time there; with their limits
