@@ -33,23 +33,23 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn in Magic,
 and every testbench of the macro simulates their extracted netlists. The other blocks are
 schematics with junction areas, and the wiring between blocks is still an estimate. The
-figures below come from the `.ci/run` of commit 0463103 on a clean clone (`signoff run`
-of signoff/pithue.toml; the run of 8ba7ccd printed the same figures), each named in the last column with its testbench; "extracted"
+figures below come from the `.ci/run` of commit 295f8ca on a clean clone (`signoff run`
+of signoff/pithue.toml), each named in the last column with its testbench; "extracted"
 means the drawn cells extracted and the rest as schematics. The sequencer figure is from
 its Icarus run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Complete cycles at 5 nA, of the three that the run holds | at least 3 | 3 | 3 | 3 | top, extracted |
-| Duty error at 5 nA (points) | at most 1.0 | 0.27 | 0.27 | 0.26 | top, extracted |
+| Duty error at 5 nA (points) | at most 1.0 | 0.29 | 0.30 | 0.28 | top, extracted |
 | Supply current at 5 nA (uA) | at most 24 at tt | 4.91 | 3.42 | 8.27 | top, extracted |
 | Period at 5 nA (us) | | 1528 | 1391 | 1665 | top, extracted |
-| A at the phi_n crossing, start of T_u, worst cycle (mV) | | -1.16 | -1.00 | -1.32 | top, extracted |
-| C below vdd at the start of T_u, worst cycle (mV) | | 0.57 | 0.59 | 0.59 | top, extracted |
-| A at the start of T_u, 1 ns step (mV) | at most 1 | 0.67 | 0.53 | 0.79 | reset, extracted |
+| A at the phi_n crossing, start of T_u, worst cycle (mV) | | -1.25 | -1.09 | -1.42 | top, extracted |
+| C below vdd at the start of T_u, worst cycle (mV) | | 0.63 | 0.64 | 0.65 | top, extracted |
+| A at the start of T_u, 1 ns step (mV) | at most 1 | 0.75 | 0.60 | 0.87 | reset, extracted |
 | C below vdd at the start of T_u, 1 ns step (mV) | at most 1 | 0.23 | 0.12 | 0.33 | reset, extracted |
 | Margin of A below A_hi during T_c (V) | at least 0.5 | 1.03 | 0.96 | 1.11 | reset, extracted |
-| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.017 | 0.035 | 0.028 | sweep, extracted |
+| Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.017 | 0.036 | 0.013 | sweep, extracted |
 | Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, extracted |
 | Fourth state started with C at vdd reaches cycling | yes | yes | yes | yes | states_high, extracted |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
@@ -57,15 +57,15 @@ its Icarus run.
 | A_hi comparator input noise (uV rms) | at most 300 | 114 | 107 | 127 | noise, extracted |
 | C_lo comparator input noise (uV rms) | at most 300 | 60 | 56 | 68 | noise, extracted |
 | Reset comparator input noise (uV rms) | at most 300 | 155 | 145 | 171 | noise, extracted |
-| Charge added to A over its swing (fF) | at most 20 | 14.3 | 14.4 | 14.4 | nodes, extracted |
-| Charge added to C over its swing (fF) | at most 15 | 12.7 | 13.2 | 12.4 | nodes, extracted |
-| Leakage into A at 70 C (pA) | at most 2 | 1.62 | 1.18 | 5.39 (missed) | nodes, extracted |
-| Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.71 | 0.73 | 0.71 | nodes, extracted |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 0.98 | | | cal, extracted |
+| Charge added to A over its swing (fF) | at most 20 | 14.5 | 14.5 | 14.6 | nodes, extracted |
+| Charge added to C over its swing (fF) | at most 15 | 13.9 | 14.4 | 13.5 | nodes, extracted |
+| Leakage into A at 70 C (pA) | at most 2 | 0.18 | 0.07 | 1.24 | nodes, extracted |
+| Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.12 | 0.12 | 0.50 | nodes, extracted |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 1.22 | | | cal, extracted |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
-In 30 mismatch samples at tt (same CI run) the duty error ran from 0.106 to 0.340 point,
-and the reset testbench gave A from 0.65 to 0.69 mV and C from 0.22 to 0.23 mV at the
+In 30 mismatch samples at tt (same CI run) the duty error ran from 0.131 to 0.364 point,
+and the reset testbench gave A from 0.74 to 0.77 mV and C from 0.22 to 0.23 mV at the
 start of T_u, and a margin of at least 1.01 V. Each drawn block is also judged alone in
 its own configuration, extracted (same CI run):
 
@@ -76,8 +76,8 @@ its own configuration, extracted (same CI run):
 | comp_hi | reset input noise (uV rms) | at most 300 | 155 | 145 | 171 |
 | ladder | larger tap error (uV) | at most 1000 | 3.9 | 3.2 | 4.7 |
 | ladder | sigma of v_hi + v_lo - vdd over 30 samples (uV) | at most 1000 | 504 | | |
-| switches | off-leakage into A at 70 C (pA) | at most 2 | 0.40 | 0.13 | 1.81 |
-| switches | off-leakage into A and C at 70 C (pA) | at most 2 | 0.29 | 0.14 | 0.84 |
+| switches | off-leakage into A at 70 C (pA) | at most 2 | 0.18 | 0.07 | 1.24 |
+| switches | off-leakage into A and C at 70 C (pA) | at most 2 | 0.18 | 0.11 | 0.51 |
 
 Every drawn cell has zero DRC errors and an LVS match in its configuration's `signoff run`.
 The leakage into A is mostly gate-induced drain leakage of the PMOS drains on A, which
@@ -133,35 +133,36 @@ same timepoints and figures as the default solver in top at 2.4 times the speed;
 noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
 doc/failures.rst gives the attempts and their outcomes.
 
-The cal run at 20 nA in the same CI run gives code 676 against 683 for the bench ratio of
-1.333 (0.98%, limit 2% at tt), with done and valid high, the top plate between -0.072 V
-and 3.300 V, the bottom plate between -0.069 V and 3.421 V, and A at the start of T_u at
--1.52, -1.40 and -1.45 mV in sets 1, 2 and 3. Moves wait 38 ticks after pwm rises (0.76 us
-at 50 MHz). `make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns, on the tree
-of commit a1ce6cf) completes with code 693 (1.51%, with ten times the share of fixed time
-of the 20 nA run), done and valid high, the top plate between -0.068 V and 3.297 V, the
-bottom plate between -0.064 V and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the
-start of T_u in sets 1, 2 and 3.
+The cal run at 20 nA in the same CI run gives code 691 against 683 for the bench ratio of
+1.333 (1.22%, limit 2% at tt), with done and valid high, the top plate between -0.052 V
+and 3.317 V, the bottom plate between -0.052 V and 3.442 V, and A at the start of T_u at
+0.20, -1.12 and -1.77 mV in sets 1, 2 and 3. Moves wait 38 ticks after pwm rises (0.76 us
+at 50 MHz). `make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns) was last run
+on the tree of commit a1ce6cf, before the A well and the 20 ns bridge edges, and completed
+with code 693 (1.51%, with ten times the share of fixed time of the 20 nA run), done and
+valid high, the top plate between -0.068 V and 3.297 V, the bottom plate between -0.064 V
+and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the start of T_u in sets 1, 2 and 3.
+It has not been rerun on the present circuit.
 
 A fine-step reference of the top testbench (`make reference`, 5 ns step against the usual
 period/5000, drawn cells extracted, outside CI, with the testbench, step source and solver
 of commit a239f17) completed at tt, ss_cold and ff_hot in about 75 minutes each and agrees
 with the usual step in every measured cycle: duty within 0.001 point (ff_hot cycle 1:
 43.119% against 43.120%), A at the phi_n crossing within 0.0012 mV and C within 0.0015 mV.
-Every reset in it ended normally. doc/crossings.rst holds the short testbenches at the
-crossings of the ranges (`make crossings` on the tree of commit 0463103): every row is met
-there but leakage_a at ff_hot_low (3.26 pA).
+Every reset in it ended normally. That reference predates the A well and has not been
+rerun on the present circuit. doc/crossings.rst holds the short testbenches at the
+crossings of the ranges (`make crossings` on the tree of commit c8cdcf6): every row is met
+there, leakage into A at ff_hot_low with 0.60 pA.
 
-The `.ci/run` of commit 8ba7ccd on a clean clone with an empty HOME, on an otherwise idle
-machine, passed (exit 0) in 1497 s (25 minutes) on 8 cores, inside the 30-minute aim; the
-same run of 0463103 took 1857 s (31 minutes), so the margin is small. comparators, ladder
-and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with every failed item on
-signoff/pending. In those runs signoff started the runs in the order of the
-specification's rows, so the cal testbench (one run at tt, about 21 minutes, its step
-bound by the 5 MHz clock's events) starts only after the 33 top runs and ends last. Before
-KLU and the shorter testbenches (doc/failures.rst, "CI over its time limit"), the run of
-7f5d63b took 82 minutes with two time-outs, and the next was stopped at CI's two-hour
-limit.
+The `.ci/run` of commit 295f8ca on a clean clone with an empty HOME passed (exit 0) in
+1560 s (26 minutes) on 8 cores, inside the 30-minute aim, with one other single-thread
+simulation running on the machine. comparators, ladder and switches end SIGNOFF PASS,
+pithue SIGNOFF OPEN with every failed item on signoff/pending. signoff starts the runs in
+the order of the specification's rows, so the cal testbench (one run at tt, about 21
+minutes, its step bound by the 5 MHz clock's events) starts only after the 33 top runs and
+ends last. Before KLU and the shorter testbenches (doc/failures.rst, "CI over its time
+limit"), the run of 7f5d63b took 82 minutes with two time-outs, and the next was stopped
+at CI's two-hour limit.
 
 ## Ports
 
