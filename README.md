@@ -144,19 +144,20 @@ valid high, the top plate between -0.068 V and 3.297 V, the bottom plate between
 and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the start of T_u in sets 1, 2 and 3.
 It has not been rerun on the present circuit.
 
-A fine-step reference of the top testbench (`make reference`, 5 ns step against the usual
-period/5000, drawn cells extracted, outside CI, with the testbench, step source and solver
-of commit a239f17) completed at tt, ss_cold and ff_hot in about 75 minutes each and agrees
-with the usual step in every measured cycle: duty within 0.001 point (ff_hot cycle 1:
-43.119% against 43.120%), A at the phi_n crossing within 0.0012 mV and C within 0.0015 mV.
-Every reset in it ended normally. That reference predates the A well and has not been
-rerun on the present circuit. doc/crossings.rst holds the short testbenches at the
+A fine-step reference of the top testbench (`make reference`: 5 ns step against the usual
+period/5000, drawn cells extracted, outside CI) ran on commit 4c0a231 at tt, ss_cold and
+ff_hot. Its fine runs completed and agree with the usual-step runs of the CI run of that
+commit in every measured cycle: duty within 0.001 point (ff_hot cycle 1: 43.134% against
+43.135%), A at the phi_n crossing within 0.0011 mV and C within 0.0015 mV. Every reset in
+them ended normally. doc/crossings.rst holds the short testbenches at the
 crossings of the ranges (`make crossings` on the tree of commit c8cdcf6): every row is met
 there, leakage into A at ff_hot_low with 0.60 pA.
 
 The `.ci/run` of commit 295f8ca on a clean clone with an empty HOME passed (exit 0) in
 1560 s (26 minutes) on 8 cores, inside the 30-minute aim, with one other single-thread
-simulation running on the machine. comparators, ladder and switches end SIGNOFF PASS,
+simulation running on the machine. The run of 4c0a231, which changed only this file,
+printed the same figures and took 2116 s while the three fine-step reference runs shared
+the machine. comparators, ladder and switches end SIGNOFF PASS,
 pithue SIGNOFF OPEN with every failed item on signoff/pending. signoff starts the runs in
 the order of the specification's rows, so the cal testbench (one run at tt, about 21
 minutes, its step bound by the 5 MHz clock's events) starts only after the 33 top runs and
