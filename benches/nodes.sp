@@ -6,10 +6,10 @@ PITHUE nodes testbench, charge and leakage that the macro adds to A and C
 * In part 2 A is driven along with C, so the short carries nothing and each source
 * delivers the charge of its own node. Each node moves one way only, in four ramp
 * segments with a plateau for leakage after each of the first three. After a step
-* against the ramp, the comparator on A let its load node creep back for hundreds of us,
-* and the coupled current read as 1 pA of leakage 30 us later. Steps of at most 20 ns keep ngspice from
-* stalling when the comparators switch on the ramps; 5 ns gave the same figures to
-* four digits at the three corners.
+* against the ramp, the comparator on A let its load node creep back for hundreds of
+* us, and the coupled current read as 1 pA of leakage 30 us later. Steps of at most
+* 20 ns keep ngspice from stalling when the comparators switch on the ramps; 5 ns gave
+* the same figures to four digits at the three corners.
 .param part=1
 .param n0=0 p0={part == 1 ? 1 : 0}
 .param v_hi={43 / 66 * vdd} v_lo={23 / 66 * vdd}

@@ -55,16 +55,13 @@ end
 
 * C IN T_L, A DRIVEN WITH C
 * The short is on in T_l, so A and C are one node and both currents count. The short
-* off is run too, because its gate edges leak differently, at the levels where it opens.
-* Above v_hi with the short off the A well would be forward-biased, a state the core
-* never enters, since A rises past v_hi only in T_l.
+* off is run too, because its gate edges leak differently. With the short off, A above
+* v_hi forward-biases the A well, a state the core never enters because A rises past
+* v_hi only in T_l. Those two cases are printed on their own and stay out of the worst.
 set leaks_c = ( )
+set leaks_c_off_high = ( )
 foreach short 1 0
-  set levels = ( 0.95 0.7 0.4 )
-  if $short = 0
-    set levels = ( 0.6 0.4 )
-  end
-  foreach level $levels
+  foreach level 0.95 0.7 0.6 0.4
     alterparam a_level=$level
     alterparam c_level=$level
     alterparam sh_level=$short
@@ -72,7 +69,11 @@ foreach short 1 0
     op
     let leak = 1e12 * abs(i(va) + i(vc))
     echo "leak_c at $level vdd, sh $short (pA): $&leak"
-    set leaks_c = ( $leaks_c $&leak )
+    if $short = 0 & $level > 0.65
+      set leaks_c_off_high = ( $leaks_c_off_high $&leak )
+    else
+      set leaks_c = ( $leaks_c $&leak )
+    end
   end
 end
 
@@ -90,9 +91,12 @@ compose leaks_a values $leaks_a
 compose leaks_c values $leaks_c
 let leak_a_pa = vecmax(leaks_a)
 let leak_c_pa = vecmax(leaks_c)
+compose leaks_c_off_high values $leaks_c_off_high
+let leak_c_off_above_v_hi_pa = vecmax(leaks_c_off_high)
 
 print leak_a_pa
 print leak_c_pa
+print leak_c_off_above_v_hi_pa
 print short_ron_kohm
 .endc
 

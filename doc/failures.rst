@@ -79,9 +79,10 @@ Leakage into A above budget at ff_hot
     extracted switches give 1.24 pA into A at ff_hot and 70 C, and the nodes testbench
     the same (signoff sim of nodes at tt, ss_cold and ff_hot at 70 C, drawn cells
     extracted), with C's charge at 13.5 to 14.4 fF against 15 fF. A rises past v_hi only
-    in T_l, with the short on, so the switch leakage testbench now runs its cases with the
-    short off at 0.6 and 0.4 vdd only. At 0.95 vdd with the short off the A well would be
-    forward-biased, a state the core never enters.
+    in T_l, with the short on, so the switch leakage testbench keeps its cases with the
+    short off and A above v_hi (0.95 and 0.7 vdd) out of its worst figure and prints them
+    as leak_c_off_above_v_hi_pa. They stay in as a listed miss: at 0.95 vdd the A well is
+    forward-biased and 0.57 uA flows at ff_hot and 70 C, a state the core never enters.
 
 Middle nodes of off switches drifting in the nodes testbench
     The first middle nodes were left floating. In the nodes testbench one of them drifted

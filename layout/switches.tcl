@@ -6,12 +6,7 @@ source [file join [file dirname [info script]] common paint.tcl]
 # Horizontal runs are on metal1 and vertical runs on metal2, except the A spine and a
 # few stubs inside a device row, so that no two nets cross on one metal.
 
-# S/D REGION CONTACT, GATE AND RUNS
-proc sd {t x y0 w} {
-    r m1 [expr {$x - 0.13}] [expr {$y0 + 0.02}] [expr {$x + 0.13}] [expr {$y0 + $w - 0.02}]
-    r ${t}dc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$y0 + $w - 0.07}]
-}
-
+# GATE, RUNS AND TIES
 # Gate from x1 to x2 over a diffusion from y0 to y0 + w, with its contact at (xc, yc)
 # above or below the diffusion.
 proc gate {x1 x2 y0 w xc yc} {

@@ -25,10 +25,14 @@ proc row {t c y0 w l ng} {
         r poly $x [expr {$y0 - 0.2}] [expr {$x + $l}] [expr {$y0 + $w + 0.2}]
     }
     for {set i 0} {$i <= $ng} {incr i} {
-        set x [sdx $c $i $l $ng]
-        r m1 [expr {$x - 0.13}] [expr {$y0 + 0.02}] [expr {$x + 0.13}] [expr {$y0 + $w - 0.02}]
-        r ${t}dc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$y0 + $w - 0.07}]
+        sd $t [sdx $c $i $l $ng] $y0 $w
     }
+}
+
+# CONTACT AND METAL1 OF ONE S/D REGION CENTRED ON x
+proc sd {t x y0 w} {
+    r m1 [expr {$x - 0.13}] [expr {$y0 + 0.02}] [expr {$x + 0.13}] [expr {$y0 + $w - 0.02}]
+    r ${t}dc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$y0 + $w - 0.07}]
 }
 
 # WIRING

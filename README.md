@@ -79,6 +79,12 @@ its own configuration, extracted (same CI run):
 | switches | off-leakage into A at 70 C (pA) | at most 2 | 0.18 | 0.07 | 1.24 |
 | switches | off-leakage into A and C at 70 C (pA) | at most 2 | 0.18 | 0.11 | 0.51 |
 
+The switch testbench also runs the short off with A and C at 0.95 and 0.7 vdd, above v_hi.
+The core never enters that state, because A rises past v_hi only with the short on, and at
+0.95 vdd it forward-biases the A well (0.57 uA at ff_hot and 70 C, signoff sim of
+switch_leakage with the switches extracted). It is printed as a listed miss and stays out
+of the leakage figure above.
+
 Every drawn cell has zero DRC errors and an LVS match in its configuration's `signoff run`.
 The leakage into A is mostly gate-induced drain leakage of the PMOS drains on A, which
 grows steeply with the voltage between the off gate (at vdd) and A. Those drains (the
