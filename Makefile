@@ -79,7 +79,7 @@ reference: all
 CROSSING_CORNERS := ss_cold,ss_hot_high,ff_hot_low,tt_passives_wcs,tt_passives_bcs
 
 crossings: all
-	-signoff sim reference/crossings.toml startup noise reset nodes --corner $(CROSSING_CORNERS) \
+	-signoff sim reference/crossings.toml startup noise reset nodes park --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings -j 4
 	tclsh scripts/crossings.tcl build/crossings/spec/values.csv doc/crossings.rst
 

@@ -8,6 +8,7 @@
 .ic v(xcore.n)={n0 * vdd} v(xcore.nb)={(1 - n0) * vdd}
 .ic v(xcore.p)={p0 * vdd} v(xcore.pb)={(1 - p0) * vdd}
 .ic v(a)={a0 * vdd} v(c)={c0 * vdd}
+.include $ROOT/benches/parked.spice
 
 vvdd vdd_in 0 {vdd}
 rvdd vdd_in vdd 2

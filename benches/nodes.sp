@@ -16,6 +16,7 @@ PITHUE nodes testbench, charge and leakage that the macro adds to A and C
 .param a_top={v_hi - 0.05} c_bottom={v_lo + 0.05}
 .ic v(xcore.n)={n0 * vdd} v(xcore.nb)={(1 - n0) * vdd}
 .ic v(xcore.p)={p0 * vdd} v(xcore.pb)={(1 - p0) * vdd}
+.include $ROOT/benches/parked.spice
 
 vvdd vdd_in 0 {vdd}
 rvdd vdd_in vdd 2

@@ -13,6 +13,7 @@ PITHUE reset testbench, the end of T_l through T_c into T_u at 5 nA per diode
 .ic v(xcore.n)=0 v(xcore.nb)={vdd}
 .ic v(xcore.p)=0 v(xcore.pb)={vdd}
 .ic v(a)={c0} v(c)={c0}
+.include $ROOT/benches/parked.spice
 
 * SUPPLIES, ALREADY UP
 vvdd vdd_in 0 {vdd}

@@ -52,11 +52,11 @@ schematics. A cell with no value means the run gave none.
      - 2.0349
    * - reset_a_start
      - mV
-     - 0.602244
-     - 0.78571451429
-     - 0.38418885714
-     - 0.75325140286
-     - 0.73984624
+     - 0.60222428571
+     - 0.78572358571
+     - 0.38288257143
+     - 0.75322528143
+     - 0.73980163571
    * - reset_c_start
      - mV
      - 0.12585714286
@@ -66,36 +66,43 @@ schematics. A cell with no value means the run gave none.
      - 0.24257142857
    * - reset_a_margin
      - V
-     - 0.959015
-     - 1.12039
-     - 0.933408
-     - 1.032043
-     - 1.030687
+     - 0.9590455
+     - 1.120569
+     - 0.933414
+     - 1.032021
+     - 1.031395
    * - node_charge_a
      - fF
-     - 14.536294175
-     - 14.362202903
+     - 14.536351932
+     - 14.362198547
      - 15.030136106
-     - 14.405712369
-     - 14.629002845
+     - 14.405802845
+     - 14.628979036
    * - node_charge_c
      - fF
-     - 14.378933795
-     - 13.518399683
-     - 14.262079666
-     - 13.711608095
-     - 14.075517619
+     - 14.378919618
+     - 13.518403604
+     - 14.262125871
+     - 13.711602857
+     - 14.075493333
    * - leakage_a
      - pA
-     - 0.06598287
-     - 0.0723163
-     - 0.597344
-     - 0.1765634
-     - 0.176554
+     - 0.06599807
+     - 0.07232865
+     - 0.5973384
+     - 0.1765633
+     - 0.1765662
    * - leakage_c
      - pA
-     - 0.1162507
-     - 0.1296177
-     - 0.242774
+     - 0.116228
+     - 0.1295998
+     - 0.2427699
      - 0.1191614
-     - 0.1191742
+     - 0.1191696
+   * - park_plates
+     - V
+     - 0.059238
+     - 0.039214
+     - 0.028663
+     - 0.040376
+     - 0.03201

@@ -165,9 +165,16 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - rst_n or a saturated count in T_u of set 1 parks the capacitor with up to vdd
        minus A across it, which drives the top plate about 0.6 V below vss.
      - moderate
-     - Not fixed. A safe state with both plates on C was built, and the cal run stopped
-       in ngspice where the plates leave it (two attempts in doc/failures.rst).
-     - pending (calcap_safe_park)
+     - Leaving either set, calcap releases both plates from A and C and shorts them to
+       each other through a transmission gate. A ramp on a bias current holds them so,
+       floating, for 11 us at tt (7 to 15 us over the corners) before the top plate's
+       200k path and the bottom plate's switch take them to vss. rst_n, an abort and the
+       normal moves all take this path, because the hold outlasts the decode's inputs.
+       Two earlier safe states with both plates on C stopped the cal run in ngspice
+       (Design failures, "Calibration run stops where the plates leave a safe state").
+     - row park_plates (park testbench, rst_n falling in T_u of set 1, every corner),
+       with the planted fault calcap_g5_without_hold; cal prints both plates' extremes
+       over all four moves
    * - 15
      - At 50 MHz a move lands about 75 ns after pwm rises, with about 0.6 V left on the
        set-1 capacitor.
@@ -210,7 +217,7 @@ Two more points of that review were weighed.
   extracted, before the A well was added).
 - The calcap decode (about 60 HV devices) could move into the sequencer, which has the
   clock to order the switch enables, leaving calcap as switches behind level shifters.
-  The decode stays for now, because the move would need more level shifters and ports on
-  the core, and a cal run after any change of that path has so far been the hardest run
-  to complete in ngspice. Only the plate switch to A left calcap, for the A well. The
-  move remains the first candidate if the safe park needs a new decode.
+  The decode stays in calcap, and has grown to about 100 HV devices with the plate
+  short. The safe park cannot come from the sequencer, because rst_n clears it at once
+  and its clock may be stopped while rst_n is low, so the park's hold is timed by a bias
+  current in calcap. Only the plate switch to A left calcap, for the A well.

@@ -268,8 +268,85 @@ Calibration run stops where the plates leave a safe state
     The cal testbench at tt then stopped with "timestep too small" at 109.1 us, where the
     plates first leave that state after the release, both when both lines fell together
     (attempt 1) and when cal_u fell first and cal_l a settling time later (attempt 2). The
-    decode change and the safe state were taken out again, and parking at reset or abort
-    stays open.
+    decode change and the safe state were taken out again.
+
+    In attempt 3 the decode makes the safe state itself, whatever its inputs do. Leaving
+    either set, both plates are released, shorted to each other by a transmission gate
+    and held so until a ramp on a bias current ends, and only then does either plate go
+    to vss. With rst_n falling in T_u of set 1, the old decode took the top plate to
+    -1.31 V and A to -0.35 V at tt. The new one keeps both plates within 0.036, 0.059 and
+    0.033 V of the rails at tt, ss_cold and ff_hot, and A does not move (signoff sim of
+    the park testbench, drawn cells extracted). In the cal run at tt the plates stay
+    between -0.047 V and 3.442 V over all four moves. The entries below give the steps.
+
+Bottom plate pushed above vdd by the move onto C
+    The first form of the safe state moved the top plate from A onto C while the bottom
+    plate stayed on C. Near vss the top plate's NMOS conducts strongly, while near vdd the
+    bottom plate's switch conducts only through its PMOS, so the capacitor's discharge
+    current lifted the bottom plate to 4.37 V at tt. Shorting the released plates to each
+    other keeps that current inside the capacitor. These were runs of a scratch deck with
+    the core forced into set 1 and cal_u dropped in T_u.
+
+Plate short pulling the floating plates below vss
+    With the short's transmission gate at 0.3 um by 4 um, its PMOS gate edge pulled both
+    floating plates down by 0.3 V, and the top plate to -0.17 V, before the NMOS half
+    turned on. At 1 um length the kick is under 0.03 V (same scratch deck).
+
+Bottom plate pulled below vss by R1 during the short
+    With R1 pulling the shorted plates to vss during the hold, the move out of set 2,
+    where the top plate starts near vdd and the bottom plate at vss, took the bottom plate
+    to -0.63 V at tt in the cal run. The pair's common mode has only about 25 fF, so R1's
+    13 uA drags both plates down at about 0.5 V/ns, faster than the short removes the
+    capacitor's charge. Holding R1 off until the short was on did not help (-0.66 V in a
+    scratch deck that leaves set 2 in T_u), because the short's gate then rose slowly
+    with R1's. R1 now waits for the end of the hold, and the same scratch deck keeps the
+    bottom plate above -0.034 V. During the hold the shorted plates float, so the gate
+    charge of the switches that release them moves them by up to about 0.2 V, which the
+    cal run prints.
+
+Plates kicked below vss as the short opened
+    With only R1 holding the plates, the gate edge of the short's NMOS took both plates to
+    -0.20 V at tt as the short opened. The short now opens over about 0.3 us, through
+    10 um series devices and 75 fF of gate capacitance on ps and psb, and only after g5
+    has closed the bottom plate's switch.
+
+Set 1 never entered with the short on o alone
+    In one version the short followed o, the NOR of the four plate switches, alone.
+    Entering set 1, o rises for a moment while g5 has fallen and g4 has not yet risen, and
+    the short it turned on held g4 off through the interlock, so the decode stayed in park
+    with cal_u high. The short now also needs ub and lb high.
+
+Operating points with the supplies up
+    The park, states, states_high, sweep, reset and nodes testbenches start with the
+    supplies up and the latches set by .ic. With the new decode their operating points
+    failed at tt, in different testbenches and starting states for each version of the
+    decode, although ss_cold and ff_hot converged. Starting the decode's driven nets in
+    park (where rst_n low holds them) was not enough on its own, and neither was a DC
+    iteration limit of 1000 instead of 100 (itl1). With both, every starting state of the
+    states testbench converges at tt, and so do the other testbenches at every corner.
+
+Runs stopping at the end of the plate short
+    The short first ended when a ramp of about 1 V/us (a quarter bias unit into 56 fF)
+    crossed an inverter's threshold. The park testbench stopped with "timestep too small"
+    at that point at ss_cold, and at tt with 50 ns steps. An iterate probe showed the
+    release net dr falling by 2.5 V inside one 6 ns step, g5 rising with it, and Newton
+    then throwing both plates to -8.5 V. With a 0.1 us step the ramp moved the inverter
+    across most of its swing in one step. The ramp now runs at about 0.13 V/us (a 0.3 um
+    by 10 um mirror of vbp into about 160 fF), and the rise of g5 is slowed by a 10 um
+    series PMOS. On the way, a three-input NAND after the ramp's inverter ran away first
+    in one ss_cold run, and release nets with 120 fF each were tried. The decode now takes
+    the inverter's output d straight into g3 and g5.
+
+Runs stopping in the sequencer's output buffer at the first cal_u edge
+    With the new decode the park testbench at tt stopped at 254.9 us, and the cal
+    testbench at 0.441 ms, both at the first cal_u edge. The iterate probe showed the
+    runaway starting inside the kit's sg13g2_buf_1 that the cal_u bridge drives. After
+    the bridge's 20 ns linear ramp began, ngspice took a 10 to 33 ns step across the
+    buffer's flip. Linear ramps of 5, 50, 100 and 200 ns stopped at the same edge, and so
+    did a 0.05 us step limit at tt. The cal_u and cal_l bridges now switch in 1 ns into an
+    RC of 20 ns in front of the buffer. The curvature of that edge keeps the steps short
+    through the flip, and the park testbench completes at tt, ss_cold and ff_hot. The code,
+    done and valid bridges keep their linear 20 ns edges.
 
 Calibration run stops after the moves wait for the short
     With moves 38 ticks after the synchronised rise of pwm and the drawn cells extracted,

@@ -23,7 +23,7 @@ xsw vdd vss a c phi_n phi_pb sh sh_b v_hi top g1 g1b switches
 * CALIBRATION CAPACITOR
 xup_u vdd_core vdd vss cal_u cal_u_hv sg13g2_LevelUp
 xup_l vdd_core vdd vss cal_l cal_l_hv sg13g2_LevelUp
-xcal vdd vss c cal_u_hv cal_l_hv top g1 g1b calcap
+xcal vdd vss c cal_u_hv cal_l_hv top g1 g1b vbp calcap
 
 * OUTPUT
 xdown vdd_core vss pwm_hv pwm level_down

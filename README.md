@@ -25,7 +25,7 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
             |   switches: phi_n (A to vss), phi_p (C to vdd), short, plate to A
    c o------+----------------------------------------+                     |
             |                                                      level_down --> pwm
-         calcap (1 pF, four switches) <-- sg13g2_LevelUp <-- cal_u, cal_l <-- pithue_seq
+         calcap (1 pF, four switches, plate short) <-- sg13g2_LevelUp <-- cal_u, cal_l <-- pithue_seq
 ```
 
 ## Results
@@ -133,11 +133,13 @@ and moves no duty spread.
 The kit's transistor model has no Newton limiting, so ngspice needs help to follow the
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
-bridges from the sequencer RTL switch in 20 ns, and the testbenches step every few ns while
-the supplies ramp. The transient testbenches use ngspice's KLU solver, which gives the
+bridges from the sequencer RTL switch in 20 ns (cal_u and cal_l through an RC of 20 ns),
+and the testbenches step every few ns while the supplies ramp. The testbenches that start
+with the supplies up also start the calcap decode in park, and the operating point gets
+1000 iterations (itl1). The transient testbenches use ngspice's KLU solver, which gives the
 same timepoints and figures as the default solver in top at 2.4 times the speed; the
 noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
-doc/failures.rst gives the attempts and their outcomes.
+The design failures notes give the attempts and their outcomes.
 
 The cal run at 20 nA in the same CI run gives code 691 against 683 for the bench ratio of
 1.333 (1.22%, limit 2% at tt), with done and valid high, the top plate between -0.052 V
