@@ -300,9 +300,8 @@ Bottom plate pulled below vss by R1 during the short
     capacitor's charge. Holding R1 off until the short was on did not help (-0.66 V in a
     scratch deck that leaves set 2 in T_u), because the short's gate then rose slowly
     with R1's. R1 now waits for the end of the hold, and the same scratch deck keeps the
-    bottom plate above -0.034 V. During the hold the shorted plates float, so the gate
-    charge of the switches that release them moves them by up to about 0.2 V, which the
-    cal run prints.
+    bottom plate above -0.034 V. During the hold the shorted plates float, and in the cal
+    run at tt both stay between -0.047 V and 3.442 V over all four moves.
 
 Plates kicked below vss as the short opened
     With only R1 holding the plates, the gate edge of the short's NMOS took both plates to

@@ -33,7 +33,7 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn in Magic,
 and every testbench of the macro simulates their extracted netlists. The other blocks are
 schematics with junction areas, and the wiring between blocks is still an estimate. The
-figures below come from the `.ci/run` of commit 295f8ca on a clean clone (`signoff run`
+figures below come from the `.ci/run` of commit 75dd75c on a clean clone (`signoff run`
 of signoff/pithue.toml), each named in the last column with its testbench; "extracted"
 means the drawn cells extracted and the rest as schematics. The sequencer figure is from
 its Icarus run.
@@ -61,7 +61,8 @@ its Icarus run.
 | Charge added to C over its swing (fF) | at most 15 | 13.9 | 14.4 | 13.5 | nodes, extracted |
 | Leakage into A at 70 C (pA) | at most 2 | 0.18 | 0.07 | 1.24 | nodes, extracted |
 | Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.12 | 0.12 | 0.50 | nodes, extracted |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 1.22 | | | cal, extracted |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 1.07 | | | cal, extracted |
+| Plates outside vss to vdd after rst_n falls in T_u of set 1 (V) | at most 0.3 | 0.036 | 0.059 | 0.033 | park, extracted |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
 In 30 mismatch samples at tt (same CI run) the duty error ran from 0.131 to 0.364 point,
@@ -141,11 +142,28 @@ same timepoints and figures as the default solver in top at 2.4 times the speed;
 noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
 The design failures notes give the attempts and their outcomes.
 
-The cal run at 20 nA in the same CI run gives code 691 against 683 for the bench ratio of
-1.333 (1.22%, limit 2% at tt), with done and valid high, the top plate between -0.052 V
-and 3.317 V, the bottom plate between -0.052 V and 3.442 V, and A at the start of T_u at
-0.20, -1.12 and -1.77 mV in sets 1, 2 and 3. Moves wait 38 ticks after pwm rises (0.76 us
-at 50 MHz). `make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns) was last run
+The cal run at 20 nA in the same CI run gives code 690 against 683 for the bench ratio of
+1.333 (1.07%, limit 2% at tt), with done and valid high, the top plate between -0.047 V
+and 3.317 V, the bottom plate between -0.043 V and 3.442 V, and A at the start of T_u at
+-1.57, -1.58 and -1.06 mV in sets 1, 2 and 3. The circuit before the plate short gave
+691. One code is 0.15%, while the budget allows 0.65% for the one-tick errors of the
+counted intervals at 5 MHz, and the plate short moves the edges of the discarded move
+cycles by nanoseconds, so we attribute the step to where the clock ticks fall. Moves wait 38
+ticks after pwm rises (0.76 us at 50 MHz).
+
+Leaving either set, for a move, rst_n or an abort, calcap releases both plates, shorts
+them to each other and holds them so, floating, until a ramp on a bias current ends. Only
+then do the top plate's 200k path and the bottom plate's switch take them to vss, and the
+short opens. The park testbench starts the core in T_l with the supplies up, releases
+rst_n, lets the sequencer move the capacitor across U, and pulls rst_n low again a tenth
+of the way into T_u of set 1, where the capacitor holds nearly vdd. In the same CI run the
+hold lasts 11.1, 14.6 and 7.0 us at tt, ss_cold and ff_hot, both plates stay within
+0.036, 0.059 and 0.033 V of the rails, and A does not move. The decode before the plate
+short took the top plate to -1.31 V and A to -0.35 V at tt, in a scratch run of an earlier
+version of the deck with the calcap schematic of commit 5d8f389. A planted fault that leaves
+g5 without its hold input is caught by the park_plates row.
+
+`make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns) was last run
 on the tree of commit a1ce6cf, before the A well and the 20 ns bridge edges, and completed
 with code 693 (1.51%, with ten times the share of fixed time of the 20 nA run), done and
 valid high, the top plate between -0.068 V and 3.297 V, the bottom plate between -0.064 V
@@ -158,14 +176,15 @@ ff_hot. Its fine runs completed and agree with the usual-step runs of the CI run
 commit in every measured cycle: duty within 0.001 point (ff_hot cycle 1: 43.134% against
 43.135%), A at the phi_n crossing within 0.0011 mV and C within 0.0015 mV. Every reset in
 them ended normally. doc/crossings.rst holds the short testbenches at the
-crossings of the ranges (`make crossings` on the tree of commit c8cdcf6): every row is met
-there, leakage into A at ff_hot_low with 0.60 pA.
+crossings of the ranges (`make crossings` on the tree of commit 75dd75c): every row is met
+there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
+0.059 V of the rails. The fine-step reference has not been rerun since the plate short,
+which acts only when cal_u or cal_l falls and in the first tens of microseconds after
+power-up, before the first cycle ends.
 
-The `.ci/run` of commit 295f8ca on a clean clone with an empty HOME passed (exit 0) in
-1560 s (26 minutes) on 8 cores, inside the 30-minute aim, with one other single-thread
-simulation running on the machine. The run of 4c0a231, which changed only this file,
-printed the same figures and took 2116 s while the three fine-step reference runs shared
-the machine. comparators, ladder and switches end SIGNOFF PASS,
+The `.ci/run` of commit 75dd75c on a clean clone with an empty HOME passed (exit 0) in
+1663 s (28 minutes) on 8 cores, inside the 30-minute aim, with no other simulation on the
+machine. comparators, ladder and switches end SIGNOFF PASS,
 pithue SIGNOFF OPEN with every failed item on signoff/pending. signoff starts the runs in
 the order of the specification's rows, so the cal testbench (one run at tt, about 21
 minutes, its step bound by the 5 MHz clock's events) starts only after the 33 top runs and
