@@ -171,16 +171,14 @@ and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the start of T_u in sets 
 It has not been rerun on the present circuit.
 
 A fine-step reference of the top testbench (`make reference`: 5 ns step against the usual
-period/5000, drawn cells extracted, outside CI) ran on commit 4c0a231 at tt, ss_cold and
-ff_hot. Its fine runs completed and agree with the usual-step runs of the CI run of that
-commit in every measured cycle: duty within 0.001 point (ff_hot cycle 1: 43.134% against
-43.135%), A at the phi_n crossing within 0.0011 mV and C within 0.0015 mV. Every reset in
-them ended normally. doc/crossings.rst holds the short testbenches at the
+period/5000, drawn cells extracted, outside CI) ran on commit 089acfe at tt, ss_cold and
+ff_hot, in 61 minutes on three threads. Its fine runs completed and agree with the
+usual-step runs of the CI run of 75dd75c in every measured cycle: duty within 0.0005 point
+(ff_hot cycle 1: 43.1364% against 43.1369%), A at the phi_n crossing within 0.0013 mV and
+C within 0.0016 mV. Every reset in them ended normally. doc/crossings.rst holds the short testbenches at the
 crossings of the ranges (`make crossings` on the tree of commit 75dd75c): every row is met
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
-0.059 V of the rails. The fine-step reference has not been rerun since the plate short,
-which acts only when cal_u or cal_l falls and in the first tens of microseconds after
-power-up, before the first cycle ends.
+0.059 V of the rails.
 
 The `.ci/run` of commit 75dd75c on a clean clone with an empty HOME passed (exit 0) in
 1663 s (28 minutes) on 8 cores, inside the 30-minute aim, with no other simulation on the
