@@ -175,8 +175,8 @@ period/5000, drawn cells extracted, outside CI) ran on commit 089acfe at tt, ss_
 ff_hot, in 61 minutes on three threads. Its fine runs completed and agree with the
 usual-step runs of the CI run of 75dd75c in every measured cycle: duty within 0.0005 point
 (ff_hot cycle 1: 43.1364% against 43.1369%), A at the phi_n crossing within 0.0013 mV and
-C within 0.0016 mV. Every reset in them ended normally. doc/crossings.rst holds the short testbenches at the
-crossings of the ranges (`make crossings` on the tree of commit 75dd75c): every row is met
+C within 0.0016 mV. Every reset in them ended normally, with A within 1.5 mV of vss when
+T_u started. doc/crossings.rst holds the short testbenches at the crossings of the ranges (`make crossings` on the tree of commit 75dd75c): every row is met
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
 0.059 V of the rails.
 
