@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout pictures seqtest test tcltest signoff top reference crossings cal-top-clock clean
+.PHONY: all netlist rtl layout pictures seqtest seq-params test tcltest signoff top reference crossings cal-top-clock clean
 
 all: netlist rtl layout
 
@@ -48,16 +48,24 @@ SEQ_RTL := rtl/pithue_seq.sv
 
 rtl: build/rtl/pithue_seq.vvp
 
-build/rtl/pithue_seq.vvp: rtl/pithue_seq_cosim.sv $(SEQ_RTL)
+build/rtl/pithue_seq.vvp: rtl/pithue_seq_cosim.sv $(SEQ_RTL) rtl/pithue_seq_params.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl -o $@ $(filter %.sv,$^)
 
-build/rtl/pithue_seq_tb.vvp: rtl/tb/pithue_seq_tb.sv $(SEQ_RTL)
+build/rtl/pithue_seq_tb.vvp: rtl/tb/pithue_seq_tb.sv $(SEQ_RTL) rtl/pithue_seq_params.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl -o $@ $(filter %.sv,$^)
 
 seqtest: build/rtl/pithue_seq_tb.vvp
 	vvp -n $<
+
+# NODE AND PLATE CONSTANTS
+# rtl/pithue_seq_params.svh is generated from the nodes testbench at tt and committed.
+# Rerun this after a change to the core, the switches or calcap.
+seq-params: all
+	signoff sim signoff/pithue.toml nodes --corner tt --samples 0 --out build/seq_params
+	tclsh scripts/seq_params.tcl build/seq_params/spec/nodes/tt/run.log rtl/pithue_seq_params.svh \
+	  "the nodes testbench at tt (make seq-params)"
 
 top: all
 	signoff sim signoff/pithue.toml top --corner tt

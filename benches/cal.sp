@@ -4,6 +4,8 @@ PITHUE cal testbench, start-up calibration of the whole macro at 20 nA per diode
 .include $ROOT/benches/photodiode.spice
 
 .param cu=2p cl=1.5p cx=1p iph=20n
+.param iu={iph} il={iph}
+.include $ROOT/benches/step.spice
 .param swing={vdd * 43 / 66}
 .param fixed=2u
 .param release=100u
@@ -14,7 +16,7 @@ PITHUE cal testbench, start-up calibration of the whole macro at 20 nA per diode
 .param period_lower={(cu + cl + cx) * swing / iph + fixed}
 .param tstop={1.03 * (release + 11 * period_park + 9 * period_upper + 9 * period_lower) + 100u}
 .csparam cu_v={cu} cl_v={cl} release_v={release} tstop_v={tstop} read_time={tstop - 1u}
-.csparam half_core={vdd_core / 2} half_vdd={vdd / 2}
+.csparam half_core={vdd_core / 2} half_vdd={vdd / 2} vdd_core_v={vdd_core}
 
 * SUPPLIES, 10 US RAMP
 vvdd vdd_in 0 pwl 0 0 10u {vdd}
@@ -52,11 +54,10 @@ cload_code0 code0 0 5f
 cload_done done 0 5f
 cload_valid valid 0 5f
 
-* The clock's events every 100 ns bound the step. With the drawn cells extracted the
-* run stopped in ngspice at the first cal_u edge with steps of up to 0.5 us. Under KLU
-* it stopped at 0.44 ms with steps of up to 0.25 us and at 4.88 ms with 0.15 us, and it
-* completes with 0.1 us, as it does with 0.25 us and the default sparse solver.
-.tran 100n {tstop} 0 0.1u
+* The step rule gives 75 ns at 20 nA. With the drawn cells extracted, steps of up to
+* 0.5 us stopped ngspice at the first cal_u edge, and under KLU 0.25 us and 0.15 us
+* stopped it at 0.44 ms and 4.88 ms.
+.tran 75n {tstop} 0 {step_limit}
 .save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.top) v(xpithue.xcore.xcal.bottom)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(valid)
@@ -65,6 +66,14 @@ cload_valid valid 0 5f
 set num_threads=1
 run
 rusage totcputime
+let pwm = v(pwm)
+set wr_singlescale
+set wr_vecnames
+wrdata cal.dat pwm
+echo "cu $&cu_v" > cal.txt
+echo "cl $&cl_v" >> cal.txt
+echo "release $&release_v" >> cal.txt
+echo "vdd_core $&vdd_core_v" >> cal.txt
 
 * CODE AT THE END
 meas tran bit9 find v(code9) at=$&read_time

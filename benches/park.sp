@@ -4,6 +4,7 @@ PITHUE park testbench, rst_n asserted in T_u of set 1 at 20 nA per diode
 .include $ROOT/benches/photodiode.spice
 
 .param cu=2p cl=1.5p cx=1p iph=20n fixed=2u
+.param iu={iph} il={iph}
 .param swing={vdd * 43 / 66}
 
 * TIMING
@@ -74,7 +75,8 @@ cload_code0 code0 0 5f
 cload_done done 0 5f
 cload_valid valid 0 5f
 
-.tran 100n {tstop} 0 0.1u
+.include $ROOT/benches/step.spice
+.tran 100n {tstop} 0 {step_limit}
 .save v(a) v(pwm) v(xpithue.xcore.phi_n) v(xpithue.xcore.cal_u_hv)
 + v(xpithue.xcore.top) v(xpithue.xcore.xcal.bottom) v(xpithue.xcore.xcal.ps)
 

@@ -31,7 +31,7 @@ cload pwm 0 5f
 * of the top testbench. phi_n opens 4.8 to 6.7 us into the run at the three corners,
 * and the last level is read 1 us later.
 .tran 1n 9u 0 1n
-.save v(pwm) v(a) v(c) v(vdd) v(vdd_core) v(xcore.phi_n) v(xcore.v_hi)
+.save v(pwm) v(a) v(c) v(vdd) v(vdd_core) v(xcore.phi_n) v(xcore.v_hi) v(xcore.v_lo)
 
 .control
 set num_threads=1
@@ -59,10 +59,19 @@ let a_start_mv = abs(a_early - (a_late - a_early) * back) * 1e3
 let c_start_mv = abs(vdd_open - (c_early - (c_late - c_early) * back)) * 1e3
 
 * MARGIN OF A BELOW A_HI DURING T_C
-meas tran a_peak max v(a) from=t_clear to=t_open
+* A still sits at C_lo when pwm falls, so the peak is taken once phi_n has pulled A
+* below 0.1 V. What remains is the step that C couples into A while C rises.
+meas tran t_low when v(a)=0.1 fall=1 td=t_clear
+meas tran a_peak max v(a) from=t_low to=t_open
 meas tran v_hi_open find v(xcore.v_hi) at=t_open
+meas tran v_lo_open find v(xcore.v_lo) at=t_open
 let a_margin_v = v_hi_open - a_peak
 
-print reset_us a_start_mv c_start_mv a_margin_v
+* C leaving C_lo, against A reaching 0.1 V
+let c_rising = v_lo_open + 0.1
+meas tran t_c_rise when v(c)=c_rising rise=1 td=t_clear
+let c_rise_after_low_us = (t_c_rise - t_low) * 1e6
+
+print reset_us a_start_mv c_start_mv a_margin_v c_rise_after_low_us
 .endc
 .end

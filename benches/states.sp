@@ -1,9 +1,10 @@
 PITHUE states testbench, each latch state forced at the start, 20 nA per diode
 
 .param cu=2p cl=1.5p iph=20n
+.param iu={iph} il={iph}
 .param period={(cu + cl) * 43 / 66 * vdd / iph}
 .param tstop={3.5 * period}
-.csparam cu_v={cu} cl_v={cl} iph_v={iph} vdd_v={vdd} vdd_core_v={vdd_core} period_v={period}
+.csparam cu_v={cu} cl_v={cl} iu_v={iu} il_v={il} vdd_v={vdd} vdd_core_v={vdd_core} period_v={period}
 
 * STARTING STATE
 * N and P latch levels, and A and C. The fourth state (N high, P low) starts with C
@@ -12,7 +13,8 @@ PITHUE states testbench, each latch state forced at the start, 20 nA per diode
 .param n0=1 p0=1 a0=0 c0=0.5
 .include $ROOT/benches/forced.spice
 
-.tran 20n {tstop} 0 {period / 5000}
+.include $ROOT/benches/step.spice
+.tran 20n {tstop} 0 {step_limit}
 .save v(pwm) v(a) v(c)
 
 .control
@@ -21,8 +23,8 @@ set wr_singlescale
 set wr_vecnames
 echo "cu $&cu_v" > states.txt
 echo "cl $&cl_v" >> states.txt
-echo "iu $&iph_v" >> states.txt
-echo "il $&iph_v" >> states.txt
+echo "iu $&iu_v" >> states.txt
+echo "il $&il_v" >> states.txt
 echo "vdd $&vdd_v" >> states.txt
 echo "vdd_core $&vdd_core_v" >> states.txt
 

@@ -1,6 +1,7 @@
 PITHUE sweep testbench, duty cycle from 1 nA to 20 nA per diode at a fixed ratio
 
 .param cu=2p cl=1.5p iph=1n
+.param iu={iph} il={iph}
 .param period={(cu + cl) * 43 / 66 * vdd / iph}
 .csparam cu_v={cu} cl_v={cl} vdd_v={vdd} vdd_core_v={vdd_core}
 
@@ -13,9 +14,9 @@ PITHUE sweep testbench, duty cycle from 1 nA to 20 nA per diode at a fixed ratio
 .param tstop={1.8 * period}
 .include $ROOT/benches/forced.spice
 
-* Steps stay within 300 ns, as in the top testbench at 5 nA. At 1 nA, steps of 2.5 us put
-* a Schmitt flip inside one step and ngspice stopped.
-.tran 20n {tstop} 0 {min(period / 3000, 300n)}
+* The step follows each current, because alterparam and reset evaluate the deck again.
+.include $ROOT/benches/step.spice
+.tran 20n {tstop} 0 {step_limit}
 .save v(pwm) v(a) v(c) v(xcore.v_hi) v(xcore.v_lo)
 
 .control

@@ -182,7 +182,7 @@ sizing notes, the levels above, the sequencer RTL, every testbench and one CI ru
      - Moves wait 38 clock ticks after the synchronised rise (0.76 us at 50 MHz).
      - the Icarus bench checks every move against the rise (seqcases); ``make
        cal-top-clock`` (50 MHz, 200 nA per diode, outside CI): done and valid high,
-       plates between -0.068 V and 3.415 V
+       plates between -0.045 V and 3.435 V
    * - 16
      - The fourth state was forced with C at vdd and became T_l within nanoseconds.
      - moderate
@@ -221,3 +221,79 @@ Two more points of that review were weighed.
   short. The safe park cannot come from the sequencer, because rst_n clears it at once
   and its clock may be stopped while rst_n is low, so the park's hold is timed by a bias
   current in calcap. Only the plate switch to A left calcap, for the A well.
+
+The drawn core was reviewed in the same way, from its schematics, testbenches,
+measurements, RTL and configurations, with clean-clone CI runs and whole-macro runs at two
+unequal ratios alongside. Its cases and fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The cal row held only by cancellation. T_l of set 1 exceeded T_l of set 3 by an
+       effective 22.6 fF, while BOTTOM_PLATE still stood for the 10.8 fF of the first
+       cut, and the error cancelled the uncorrected node charge (-1.1%). Landing the
+       node correction with that constant would have put the code near 2.3%.
+     - serious
+     - The nodes testbench measures the plate term (23.5, 22.7 and 24.1 fF at tt,
+       ss_cold and ff_hot, against C_x of 1015, 1115 and 918 fF as set 1 sees it) and
+       the node charges, and ``make seq-params`` writes the sequencer's three constants
+       from its tt run into rtl/pithue_seq_params.svh. The sequencer takes the node
+       charge out of both ratios. The cal run at 20 nA gives code 681 (-0.24%). From its
+       pwm edges the corrected formula gives 682.2 (-0.07%, the residual), 714.5 without
+       the plate term and 674.5 without the node correction. The Icarus bench models a
+       plate term and node charges that differ from the generated constants and passes
+       its own to the sequencer, and the same bench with the generated constants misses
+       by 3.4%. The plate term moves by 1.5 fF over the corners, but the constant is a
+       fraction of C_x, whose ±10% spread turns it into about ±3 fF (±0.6% of code) at
+       ss_cold and ff_hot. calibration_model carries that.
+     - row calibration_transistors with every correction in; cal prints the code from
+       the edges with and without each correction; seqcases; calibration_model
+   * - 19
+     - The reset margin was taken from the pwm fall, while A still sat at C_lo, so it
+       measured the ladder.
+     - moderate
+     - The margin is taken from A's peak after A first falls below 0.1 V. C leaves C_lo
+       0.19 us before A reaches 0.1 V, and A never rises above 0.1 V again in T_c, so the
+       margin is 2.05, 1.86 and 2.25 V at tt, ss_cold and ff_hot (signoff sim of reset).
+     - rows reset_a_margin and reset_a_margin_mismatch
+   * - 20
+     - A's own charge in T_l lengthens T_l like C's, but no testbench printed it.
+     - moderate
+     - The nodes testbench prints it (14.3, 14.3 and 14.4 fF at tt, ss_cold and ff_hot),
+       and the sequencer's lower constant and the model include it.
+     - nodes (c_a_tl_ff); calibration_transistors; the model's characterisation
+   * - 21
+     - The top testbench stopped at 3.75 periods, with little time to spare after its
+       third measured cycle.
+     - minor
+     - top stops at 4.2 periods. On the present circuit the first reset ends during the
+       supply ramp and C lifts A through C_U, so the first pwm rise comes 0.11, 0.21 and
+       0.01 period into the run at tt, ss_cold and ff_hot, earlier than the review
+       assumed. The run then holds four complete cycles at tt and ff_hot and three at
+       ss_cold, whose third ends about 0.9 period before the stop.
+     - rows function and function_typical
+   * - 22
+     - The sweep's fixed-time table, the comparator_delay bound and the top-clock cal
+       came from the circuit before the A well.
+     - minor
+     - The sweep and ``make cal-top-clock`` were rerun on the present circuit, and the
+       README gives their figures with their runs.
+     - the README; the pending row comparator_delay
+   * - 23
+     - Whole-macro runs with the upper current several times the lower stopped with
+       "timestep too small" as A crossed v_hi at tt and ff_hot, because the step followed
+       the period and not the faster ramp.
+     - serious
+     - Every whole-macro testbench takes its longest step from the time in which the
+       faster bench ramp moves 1 mV (benches/step.spice, 300 ns at 5 nA per diode, 75 ns
+       at 20 nA). A ratio testbench runs the upper current at a quarter, half, twice and
+       four times the lower (sum 10 nA) at every corner. Every run completes, and the
+       worst duty error is 0.29 point (signoff sim of ratio).
+     - rows ratio_function and ratio_duty_error at every corner and ratio

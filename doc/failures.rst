@@ -421,3 +421,15 @@ Calibration run at 50 MHz
     top plate between -0.068 V and 3.297 V, the bottom plate between -0.064 V and
     3.415 V, and A at the start of T_u 1.74, 0.26 and 2.13 mV above vss in sets 1, 2
     and 3.
+
+Calibration code right by cancellation
+    With the A well and the drawn switches, the plate term that follows A and C in T_l of
+    set 1 grew to about 23 fF, while BOTTOM_PLATE still stood for the 11 fF of the first
+    cut. The cal run met its row at +1.07% only because the stale constant cancelled the
+    node charge that the sequencer did not yet take out (-1.1%). The three constants
+    (plate term, node charge on A in T_u, on A and C in T_l) are now measured by the
+    nodes testbench and written into rtl/pithue_seq_params.svh by ``make seq-params``,
+    and the sequencer subtracts the node charge from both ratios. The cal run at 20 nA on
+    the working tree after commit 48eb06f gives code 681 (-0.24%), and the Icarus bench
+    now fails when the sequencer's constants differ from the plate and node charge that
+    its behavioural macro has.

@@ -1,13 +1,17 @@
 // Start-up calibration sequencer that measures C_U/C_L with one switched capacitor.
 
+`include "pithue_seq_params.svh"
+
 module pithue_seq #(
   parameter int COUNT_BITS    = 24,
   parameter int FRACTION_BITS = 8,   // fraction bits of the light-corrected counts
-  parameter int PLATE_BITS    = 12,  // fraction bits of BOTTOM_PLATE
-  // Plate capacitance that follows C in set 1 only, over C_x, times 2^PLATE_BITS
-  // (11 fF of 1006 fF in the calcap schematic at tt). It is taken out of N_l1
-  // before the light of set 1 is estimated from it.
-  parameter int BOTTOM_PLATE  = 44,
+  parameter int NODE_BITS     = 16,  // fraction bits of the three capacitances below
+  // Capacitances over C_x, as set 1 sees it in T_u, times 2^NODE_BITS: the plate charge
+  // that follows A and C in T_l of set 1 only, the macro's own charge on A in T_u, and
+  // on A and C together in T_l. The nodes testbench measures them.
+  parameter int BOTTOM_PLATE  = `PITHUE_SEQ_BOTTOM_PLATE,
+  parameter int NODE_UPPER    = `PITHUE_SEQ_NODE_UPPER,
+  parameter int NODE_LOWER    = `PITHUE_SEQ_NODE_LOWER,
   // Ticks that a move waits after pwm rises: 0.76 us at the top clock rate of 50 MHz
   parameter int SETTLE_TICKS  = 38
 ) (
@@ -43,8 +47,9 @@ module pithue_seq #(
     LIGHT_SET2,   // N_l2 scaled to the light of set 3
     PLATE,        // bottom-plate part of N_l1
     LIGHT_SET1,   // N_u1 scaled to the light of set 3
-    RATIO_NUM,    // N_u3 * D_l / N_l3
-    RATIO         // 1024 * (N_u3 * D_l / N_l3) / D_u
+    UPPER,        // N_u3 / D_u, less the node charge on A
+    LOWER,        // N_l3 / D_l, less the node charge on A and C
+    RATIO         // 1024 * upper / lower
   } step_t;
 
   state_t state;
@@ -176,9 +181,10 @@ module pithue_seq #(
     end
 
   // OPERANDS OF EACH STEP
-  logic [WIDTH-1:0] light_l;  // D_l, later N_u3 * D_l / N_l3
+  logic [WIDTH-1:0] light_l;  // D_l, later the lower ratio
   logic [WIDTH-1:0] light_u;  // N_l3 + plate share of N_l1, later D_u
-  logic [WIDTH:0]   excess, plate_sum;
+  logic [WIDTH-1:0] ratio_u;  // upper ratio
+  logic [WIDTH:0]   excess, plate_sum, corrected;
   logic             excess_negative, plate_carry, step_fails;
 
   always_comb begin
@@ -191,28 +197,34 @@ module pithue_seq #(
       PLATE: begin
         operand_next = light_l;
         multiplier   = WIDTH'(BOTTOM_PLATE);
-        divisor      = WIDTH'(1) << PLATE_BITS;
+        divisor      = WIDTH'(1) << NODE_BITS;
       end
       LIGHT_SET1: begin
         operand_next = light_u;
         multiplier   = WIDTH'(n_u1);
         divisor      = WIDTH'(n_l1);
       end
-      RATIO_NUM: begin
-        operand_next = light_l;
-        multiplier   = WIDTH'(n_u3);
-        divisor      = WIDTH'(n_l3);
+      UPPER: begin
+        operand_next = {n_u3, FRACTION_BITS'(0)};
+        multiplier   = WIDTH'(1) << NODE_BITS;
+        divisor      = light_u;
+      end
+      LOWER: begin
+        operand_next = {n_l3, FRACTION_BITS'(0)};
+        multiplier   = WIDTH'(1) << NODE_BITS;
+        divisor      = light_l;
       end
       default: begin
-        operand_next = light_l;
+        operand_next = ratio_u;
         multiplier   = WIDTH'(1024);
-        divisor      = light_u;
+        divisor      = light_l;
       end
     endcase
   end
 
   assign excess    = {1'b0, low} - {1'b0, step == LIGHT_SET2 ? n_l3 : n_u3, FRACTION_BITS'(0)};
   assign plate_sum = {1'b0, n_l3, FRACTION_BITS'(0)} + {1'b0, low};
+  assign corrected = {1'b0, low} - (WIDTH + 1)'(step == UPPER ? NODE_UPPER : NODE_LOWER);
 
   assign excess_negative = excess[WIDTH];
   assign plate_carry     = plate_sum[WIDTH];
@@ -221,6 +233,7 @@ module pithue_seq #(
     case (step)
       LIGHT_SET2, LIGHT_SET1: step_fails = overflow || excess_negative || excess == 0;
       PLATE:                  step_fails = overflow || plate_carry;
+      UPPER, LOWER:           step_fails = overflow || corrected[WIDTH] || corrected == 0;
       default:                step_fails = overflow;
     endcase
 
@@ -237,6 +250,7 @@ module pithue_seq #(
       unit_start <= 1'b0;
       light_l    <= '0;
       light_u    <= '0;
+      ratio_u    <= '0;
       code       <= '0;
       done       <= 1'b0;
       valid      <= 1'b0;
@@ -292,10 +306,14 @@ module pithue_seq #(
               end
               LIGHT_SET1: begin
                 light_u <= excess[WIDTH-1:0];
-                step    <= RATIO_NUM;
+                step    <= UPPER;
               end
-              RATIO_NUM: begin
-                light_l <= low;
+              UPPER: begin
+                ratio_u <= corrected[WIDTH-1:0];
+                step    <= LOWER;
+              end
+              LOWER: begin
+                light_l <= corrected[WIDTH-1:0];
                 step    <= RATIO;
               end
               default: begin

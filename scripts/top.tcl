@@ -1,4 +1,5 @@
-# Figures of the top testbench from top.dat and top.txt in the run folder
+# Figures of the top testbench from top.dat and top.txt in the run folder. The ratio
+# testbench writes ratio.dat and ratio.txt and passes its name as the argument.
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -9,9 +10,13 @@ proc setting {settings name} {
     return [dict get $settings $name]
 }
 
+if {$argc > 1} {
+    error "usage: top.tcl ?run name?"
+}
+set run [expr {$argc == 1 ? [lindex $argv 0] : "top"}]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set settings [waveform::read_settings [file join $folder top.txt]]
-set table [waveform::read_table [file join $folder top.dat]]
+set settings [waveform::read_settings [file join $folder $run.txt]]
+set table [waveform::read_table [file join $folder $run.dat]]
 
 set times [waveform::column $table time]
 set pwm [waveform::column $table pwm]

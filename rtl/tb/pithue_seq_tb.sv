@@ -8,9 +8,18 @@ module pithue_seq_tb;
   localparam real SWING       = 2.15;
   localparam real RESET_NS    = 500.0;  // T_c and comparator delays
   localparam real LIMIT_PCT   = 2.0;
-  localparam int  PLATE_BITS  = 12;
-  localparam int  BOTTOM_PLATE = 44;
   localparam int  SETTLE_TICKS = 38;
+
+  // The behavioural macro's own charge and plate term. They differ from the RTL's
+  // generated constants on purpose, and the sequencer gets them as parameters, so a
+  // constant that the RTL ignores or scales wrongly fails the arithmetic check.
+  localparam real NODE_A      = 25.0e-15;  // on A in T_u
+  localparam real NODE_C      = 40.0e-15;  // on A and C in T_l
+  localparam real PLATE       = 40.0e-15;  // on A and C in T_l of set 1
+  localparam int  NODE_BITS   = 16;
+  localparam int  BOTTOM_PLATE = int'(PLATE / CAP_X * 2.0 ** NODE_BITS);
+  localparam int  NODE_UPPER   = int'(NODE_A / CAP_X * 2.0 ** NODE_BITS);
+  localparam int  NODE_LOWER   = int'(NODE_C / CAP_X * 2.0 ** NODE_BITS);
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -25,12 +34,13 @@ module pithue_seq_tb;
   logic       narrow_cal_u, narrow_cal_l, narrow_done, narrow_valid;
   logic [9:0] wide_code, narrow_code;
 
-  pithue_seq #(.PLATE_BITS(PLATE_BITS), .BOTTOM_PLATE(BOTTOM_PLATE)) dut (
+  pithue_seq #(.BOTTOM_PLATE(BOTTOM_PLATE), .NODE_UPPER(NODE_UPPER), .NODE_LOWER(NODE_LOWER)) dut (
     .clk, .rst_n(rst_n && !narrow_run), .pwm, .cal_u(wide_cal_u), .cal_l(wide_cal_l),
     .code(wide_code), .done(wide_done), .valid(wide_valid)
   );
 
-  pithue_seq #(.COUNT_BITS(16), .PLATE_BITS(PLATE_BITS), .BOTTOM_PLATE(BOTTOM_PLATE)) narrow (
+  pithue_seq #(.COUNT_BITS(16), .BOTTOM_PLATE(BOTTOM_PLATE), .NODE_UPPER(NODE_UPPER),
+               .NODE_LOWER(NODE_LOWER)) narrow (
     .clk, .rst_n(rst_n && narrow_run), .pwm, .cal_u(narrow_cal_u), .cal_l(narrow_cal_l),
     .code(narrow_code), .done(narrow_done), .valid(narrow_valid)
   );
@@ -49,13 +59,12 @@ module pithue_seq_tb;
   event new_run;
 
   function automatic real upper_ns();
-    real cap = cap_upper + (cal_u ? CAP_X : 0.0);
+    real cap = cap_upper + NODE_A + (cal_u ? CAP_X : 0.0);
     return cap * SWING / (current_upper * light[stage]) * 1.0e9;
   endfunction
 
   function automatic real lower_ns();
-    real cap = cap_lower + (cal_l ? CAP_X : 0.0) +
-               (cal_u ? CAP_X * BOTTOM_PLATE / 2.0 ** PLATE_BITS : 0.0);
+    real cap = cap_lower + NODE_C + (cal_l ? CAP_X : 0.0) + (cal_u ? PLATE : 0.0);
     return cap * SWING / (current_lower * light[stage]) * 1.0e9;
   endfunction
 
@@ -138,10 +147,9 @@ module pithue_seq_tb;
   function automatic real exact_code();
     real upper1 = dut.n_u1, upper2 = dut.n_u2, upper3 = dut.n_u3;
     real lower1 = dut.n_l1, lower2 = dut.n_l2, lower3 = dut.n_l3;
-    real plate = real'(BOTTOM_PLATE) / 2.0 ** PLATE_BITS;
     real excess_lower = lower2 * upper3 / upper2 - lower3;
-    real excess_upper = upper1 * (lower3 + plate * excess_lower) / lower1 - upper3;
-    return 512.0 * upper3 * excess_lower / (lower3 * excess_upper);
+    real excess_upper = upper1 * (lower3 + PLATE / CAP_X * excess_lower) / lower1 - upper3;
+    return 512.0 * (upper3 / excess_upper - NODE_A / CAP_X) / (lower3 / excess_lower - NODE_C / CAP_X);
   endfunction
 
   // ONE CALIBRATION
