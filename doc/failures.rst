@@ -430,6 +430,6 @@ Calibration code right by cancellation
     (plate term, node charge on A in T_u, on A and C in T_l) are now measured by the
     nodes testbench and written into rtl/pithue_seq_params.svh by ``make seq-params``,
     and the sequencer subtracts the node charge from both ratios. The cal run at 20 nA on
-    the working tree after commit 48eb06f gives code 681 (-0.24%), and the Icarus bench
+    commit 01b4f04 (its CI run) gives code 681 (-0.24%), and the Icarus bench
     now fails when the sequencer's constants differ from the plate and node charge that
     its behavioural macro has.

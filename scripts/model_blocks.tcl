@@ -293,6 +293,15 @@ proc blocks::inside_fine {edge start fine_start fine_stop} {
     }
 }
 
+# The one pwm edge of a run
+proc blocks::single_edge {times pwm level direction run} {
+    set edges [waveform::crossings $times $pwm $level $direction]
+    if {[llength $edges] != 1} {
+        error "pwm crossed [llength $edges] times ($direction) in $run, once expected"
+    }
+    return [lindex $edges 0]
+}
+
 proc blocks::fixed_times {folder header} {
     run_deck $folder [file join $blocks::root benches model_fixed.sp] $header
     set settings [waveform::read_settings [file join $folder fixed.txt]]
@@ -309,11 +318,7 @@ proc blocks::fixed_times {folder header} {
     # END OF T_L, T_C AND T_U
     set table [waveform::read_table [file join $folder fixed_1.dat]]
     set times [waveform::column $table time]
-    set falls [waveform::crossings $times [waveform::column $table pwm] $level fall]
-    if {[llength $falls] != 1} {
-        error "pwm fell [llength $falls] times in the run into T_u, once expected"
-    }
-    set fall [lindex $falls 0]
+    set fall [single_edge $times [waveform::column $table pwm] $level fall "the run into T_u"]
     lassign [ramp_start $times [waveform::column $table a] 0.0 rise $fall [lindex $times end]] \
         upper_start a_rest
     inside_fine $fall $upper_start $fine_start $fine_stop
@@ -321,11 +326,7 @@ proc blocks::fixed_times {folder header} {
     # END OF T_U INTO T_L
     set table [waveform::read_table [file join $folder fixed_2.dat]]
     set times [waveform::column $table time]
-    set rises [waveform::crossings $times [waveform::column $table pwm] $level rise]
-    if {[llength $rises] != 1} {
-        error "pwm rose [llength $rises] times in the run into T_l, once expected"
-    }
-    set rise [lindex $rises 0]
+    set rise [single_edge $times [waveform::column $table pwm] $level rise "the run into T_l"]
     lassign [ramp_start $times [waveform::column $table c] $vdd fall $rise [lindex $times end]] \
         lower_start c_rest
     inside_fine $rise $lower_start $fine_start $fine_stop

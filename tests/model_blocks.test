@@ -249,4 +249,16 @@ test command-no-corner {the command fails outside a corner run} -body {
     list $failed $message
 } -match glob -result {1 {model_blocks: SIGNOFF_DIR is not set*}}
 
+test blocks-edge-1 {the one pwm edge of a run, in the asked direction} -body {
+    format %.3f [blocks::single_edge {0 1 2 3 4} {0 0 1.2 1.2 1.2} 0.6 rise "a run"]
+} -result 1.500
+
+test blocks-edge-2 {a run with a second edge fails} -body {
+    blocks::single_edge {0 1 2 3 4} {0 1.2 0 1.2 1.2} 0.6 rise "a run"
+} -returnCodes error -match glob -result {pwm crossed 2 times (rise) in a run*}
+
+test blocks-edge-3 {a run with the edge the other way fails} -body {
+    blocks::single_edge {0 1 2 3 4} {1.2 1.2 0 0 0} 0.6 rise "a run"
+} -returnCodes error -match glob -result {pwm crossed 0 times*}
+
 cleanupTests

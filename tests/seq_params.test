@@ -12,7 +12,7 @@ proc write_log {text} {
 set good "q1 = 1e-15\nq1 = 2e-15\nc_a_ff = 1.45e+01\nplate_ratio = 2.2e-02\nnode_a_ratio = 1.43e-02\nnode_c_ratio = 2.78e-02\n"
 
 test seq_params-1 {each ratio scales by 2^16} -body {
-    seq_params::constants [seq_params::read_figures [write_log $good]]
+    seq_params::constants [write_log $good]
 } -result {BOTTOM_PLATE 1442 NODE_UPPER 937 NODE_LOWER 1822}
 
 test seq_params-2 {the header defines each constant once} -body {
@@ -22,23 +22,27 @@ test seq_params-2 {the header defines each constant once} -body {
 } -result {3 1 1 1}
 
 test seq_params-3 {a missing ratio fails} -body {
-    seq_params::constants [seq_params::read_figures [write_log "plate_ratio = 2.2e-02\nnode_a_ratio = 1.4e-02\n"]]
-} -returnCodes error -match glob -result {*no node_c_ratio*}
+    seq_params::constants [write_log "plate_ratio = 2.2e-02\nnode_a_ratio = 1.4e-02\n"]
+} -returnCodes error -match glob -result {*printed no node_c_ratio*}
 
 test seq_params-4 {a garbled ratio fails} -body {
-    seq_params::constants [seq_params::read_figures [write_log [string map {2.78e-02 nan} $good]]]
-} -returnCodes error -match glob -result {*node_c_ratio = nan*}
+    seq_params::constants [write_log [string map {2.78e-02 nan} $good]]
+} -returnCodes error -match glob -result {*node_c_ratio = 'nan' is no number*}
 
 test seq_params-5 {a ratio of the wrong sign fails} -body {
-    seq_params::constants [seq_params::read_figures [write_log [string map {2.2e-02 -2.2e-02} $good]]]
+    seq_params::constants [write_log [string map {2.2e-02 -2.2e-02} $good]]
 } -returnCodes error -match glob -result {*plate_ratio = -2.2e-02*}
 
-test seq_params-6 {a ratio printed twice fails} -body {
-    seq_params::constants [seq_params::read_figures [write_log "$good\nplate_ratio = 3e-02\n"]]
-} -returnCodes error -match glob -result {*printed 2 times*}
+test seq_params-6 {a ratio printed twice with two values fails} -body {
+    seq_params::constants [write_log "$good\nplate_ratio = 3e-02\n"]
+} -returnCodes error -match glob -result {*plate_ratio is printed as 2.2e-02 and as 3e-02*}
+
+test seq_params-8 {a run that stopped fails} -body {
+    seq_params::constants [write_log "$good\ndoAnalyses: TRAN:  Timestep too small\n"]
+} -returnCodes error -match glob -result {*Timestep too small*}
 
 test seq_params-7 {a missing log fails} -body {
-    seq_params::read_figures /nonexistent/run.log
-} -returnCodes error -match glob -result {no run log*}
+    seq_params::constants /nonexistent/run.log
+} -returnCodes error -match glob -result {no log at*}
 
 cleanupTests

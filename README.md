@@ -33,14 +33,15 @@ lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 The comparators (comp_n, comp_hi, comp_p), the ladder and the switches are drawn in Magic,
 and every testbench of the macro simulates their extracted netlists. The other blocks are
 schematics with junction areas, and the wiring between blocks is still an estimate. The
-figures below come from the `.ci/run` of commit 75dd75c on a clean clone (`signoff run`
+figures below come from the `.ci/run` of commit 01b4f04 on a clean clone (`signoff run`
 of signoff/pithue.toml), each named in the last column with its testbench; "extracted"
-means the drawn cells extracted and the rest as schematics. The sequencer figure is from
-its Icarus run.
+means the drawn cells extracted and the rest as schematics, and "model" means the
+real-number model with parameters from extracted block runs at the same corner. The
+sequencer figure is from its Icarus run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Complete cycles at 5 nA, of the three that the run holds | at least 3 | 3 | 3 | 3 | top, extracted |
+| Complete cycles at 5 nA in 4.2 periods | at least 3 | 4 | 3 | 4 | top, extracted |
 | Duty error at 5 nA (points) | at most 1.0 | 0.29 | 0.30 | 0.28 | top, extracted |
 | Supply current at 5 nA (uA) | at most 24 at tt | 4.91 | 3.42 | 8.27 | top, extracted |
 | Period at 5 nA (us) | | 1528 | 1391 | 1665 | top, extracted |
@@ -48,8 +49,10 @@ its Icarus run.
 | C below vdd at the start of T_u, worst cycle (mV) | | 0.63 | 0.64 | 0.65 | top, extracted |
 | A at the start of T_u, 1 ns step (mV) | at most 1 | 0.75 | 0.60 | 0.87 | reset, extracted |
 | C below vdd at the start of T_u, 1 ns step (mV) | at most 1 | 0.23 | 0.12 | 0.33 | reset, extracted |
-| Margin of A below A_hi during T_c (V) | at least 0.5 | 1.03 | 0.96 | 1.11 | reset, extracted |
+| Margin of A below A_hi during T_c, once A is below 0.1 V (V) | at least 0.5 | 2.05 | 1.86 | 2.25 | reset, extracted |
 | Duty spread from 1 nA to 20 nA (points) | at most 1.5 | 0.017 | 0.036 | 0.013 | sweep, extracted |
+| Worst duty error over the four ratios (points) | at most 1.0 | 0.27 | 0.29 | 0.25 | ratio, extracted |
+| Fewest complete cycles over the four ratios | at least 3 | 3 | 3 | 3 | ratio, extracted |
 | Latch states that reach cycling | 4 of 4 | 4 | 4 | 4 | states, extracted |
 | Fourth state started with C at vdd reaches cycling | yes | yes | yes | yes | states_high, extracted |
 | Reference start-up (us) | at most 50 | 10.9 | 11.4 | 10.4 | startup, schematic |
@@ -59,15 +62,24 @@ its Icarus run.
 | Reset comparator input noise (uV rms) | at most 300 | 155 | 145 | 171 | noise, extracted |
 | Charge added to A over its swing (fF) | at most 20 | 14.5 | 14.5 | 14.6 | nodes, extracted |
 | Charge added to C over its swing (fF) | at most 15 | 13.9 | 14.4 | 13.5 | nodes, extracted |
+| Charge of A over the T_l swing (fF) | | 14.3 | 14.3 | 14.4 | nodes, extracted |
+| Plate term in T_l of set 1 (fF) | | 23.5 | 22.7 | 24.1 | nodes, extracted |
+| Capacitor as set 1 sees it in T_u (fF) | | 1015 | 1115 | 918 | nodes, extracted |
 | Leakage into A at 70 C (pA) | at most 2 | 0.18 | 0.07 | 1.24 | nodes, extracted |
 | Leakage into A and C in T_l at 70 C (pA) | at most 2 | 0.12 | 0.12 | 0.50 | nodes, extracted |
-| Calibration code error at 20 nA (%) | at most 2 at tt | 1.07 | | | cal, extracted |
+| Calibration code error at 20 nA (%) | at most 2 at tt | 0.24 | | | cal, extracted |
+| Frequency against light, 200 pA to 20 nA, leakage at 70 C (%) | at most 3 | 0.87 | 1.20 | 0.58 | model |
+| Frequency against light up to 200 nA (%) | stretch, at most 3 | 9.7 | 12.9 | 6.6 | model |
+| Calibration code error at 5 nA, nine skews (%) | at most 2 | 0.29 | 1.07 | 0.31 | model |
+| Model duty against the transistors at 5 nA (points) | at most 0.5 | 0.0003 | 0.0005 | 0.0031 | model and top |
 | Plates outside vss to vdd after rst_n falls in T_u of set 1 (V) | at most 0.3 | 0.036 | 0.059 | 0.033 | park, extracted |
 | Sequencer cases failed | 0 | 0 | | | seqcases, Icarus |
 
 In 30 mismatch samples at tt (same CI run) the duty error ran from 0.131 to 0.364 point,
 and the reset testbench gave A from 0.74 to 0.77 mV and C from 0.22 to 0.23 mV at the
-start of T_u, and a margin of at least 1.01 V. Each drawn block is also judged alone in
+start of T_u, and a margin of at least 2.05 V. The margin is read from A's peak after A
+first falls below 0.1 V. C leaves C_lo about 0.19 us before A gets there, and A never
+rises above 0.1 V again during T_c. Each drawn block is also judged alone in
 its own configuration, extracted (same CI run):
 
 | Block | Figure | Limit | tt | ss_cold | ff_hot |
@@ -100,33 +112,34 @@ v_lo to the pwm fall, the reset from the pwm fall until A leaves vss, and the A_
 from A crossing v_hi to the next pwm rise. A node leaves its rest level where the line
 through its crossings of 50 mV and 250 mV from that level meets it. The ramp-only duty
 keeps the two ramps alone, and the delay share is the duty less the duty of the cycle
-without the two comparator delays. The figures below come from `signoff sim` of the sweep
-testbench at each corner on commit 51682ff, with the drawn cells extracted and the rest as
-schematics. The bench-implied duty is 42.857% at every current.
+without the two comparator delays. The figures below come from the sweep testbench in the
+CI run of commit 01b4f04, with the drawn cells extracted and the rest as schematics. The
+bench-implied duty is 42.857% at every current.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | A_hi delay at 20 nA (us) | 0.88 | 1.18 | 0.58 |
 | C_lo delay at 20 nA (us) | 1.06 | 1.37 | 0.72 |
-| Reset at 20 nA (us) | 1.45 | 1.95 | 0.94 |
-| Hold at 20 nA (us) | 0.68 | 0.87 | 0.47 |
-| Fixed time at 20 nA (us) | 4.06 | 5.37 | 2.71 |
-| Duty at 20 nA (%) | 43.107 | 43.094 | 43.113 |
-| Ramp-only duty at 20 nA (%) | 43.110 | 43.117 | 43.108 |
-| Share of the fixed time at 20 nA (points) | -0.004 | -0.022 | 0.005 |
+| Reset at 20 nA (us) | 1.46 | 1.96 | 0.95 |
+| Hold at 20 nA (us) | 0.68 | 0.87 | 0.48 |
+| Fixed time at 20 nA (us) | 4.07 | 5.38 | 2.72 |
+| Duty at 20 nA (%) | 43.131 | 43.120 | 43.135 |
+| Ramp-only duty at 20 nA (%) | 43.136 | 43.143 | 43.131 |
+| Share of the fixed time at 20 nA (points) | -0.005 | -0.024 | 0.004 |
 | Share of the comparator delays at 20 nA (points) | 0.059 | 0.077 | 0.038 |
-| Share of the fixed time at 5 nA (points) | 0.013 | 0.012 | 0.010 |
+| Share of the fixed time at 5 nA (points) | 0.012 | 0.012 | 0.010 |
 | Share of the comparator delays at 5 nA (points) | 0.019 | 0.028 | 0.008 |
-| Duty spread from 1 nA to 20 nA (points) | 0.017 | 0.035 | 0.028 |
-| Ramp-only duty spread from 1 nA to 20 nA (points) | 0.001 | 0.001 | 0.026 |
+| Duty spread from 1 nA to 20 nA (points) | 0.017 | 0.036 | 0.013 |
+| Ramp-only duty spread from 1 nA to 20 nA (points) | 0.001 | 0.001 | 0.009 |
 
 The hold and the C_lo delay lengthen T_l while the reset and the A_hi delay lengthen the
 rest of the cycle, and near the bench duty of 43% the two nearly cancel. The fixed time
-therefore moves the duty by at most 0.022 point at any current, although at 20 nA it is
-2.7 to 5.4 us against the 1 us that the budgets assume. At tt and ss_cold nearly all of
-the duty spread comes from the fixed time. At ff_hot nearly all of it is in the ramps
-themselves, as a leakage at 70 C would make it, and this testbench does not separate the
-leakage. At low current the hold, the reset and the A_hi delay gain a part that grows as
+therefore moves the duty by at most 0.024 point at any current, although at 20 nA it is
+2.7 to 5.4 us against the 1 us that the budgets assume. Its weight on frequency and
+calibration is in the model figures above, which carry it and still meet their rows. At
+tt and ss_cold nearly all of the duty spread comes from the fixed time. At ff_hot 0.009
+point of it is in the ramps themselves, where the A well has cut the leakage (the
+commit-51682ff circuit before it gave 0.026). At low current the hold, the reset and the A_hi delay gain a part that grows as
 1/I, as a ramp that starts a few millivolts past its rest level (A sits about 1 mV below
 vss when phi_n opens) or a comparator that trips just past its tap would give. That part scales with the ramp
 and moves no duty spread.
@@ -135,44 +148,65 @@ The kit's transistor model has no Newton limiting, so ngspice needs help to foll
 Schmitt and latch flips. The Schmitt loops and the latch nodes are slowed with long
 channels and HV gate capacitance, the simulator runs with itl4=500 and trtol=1, the
 bridges from the sequencer RTL switch in 20 ns (cal_u and cal_l through an RC of 20 ns),
-and the testbenches step every few ns while the supplies ramp. The testbenches that start
-with the supplies up also start the calcap decode in park, and the operating point gets
+and every whole-macro testbench takes its longest step from its fastest ramp. The step is
+the time in which the faster of the two bench ramps moves 1 mV (benches/step.spice), 300 ns
+at 5 nA per diode and 75 ns at 20 nA. Integrators who simulate the macro should keep that
+rule. With the upper current several times the lower, a step that followed the period let
+A move about 2.4 mV per step and ngspice stopped at the A_hi trip. The testbenches that
+start with the supplies up also start
+the calcap decode in park, and the operating point gets
 1000 iterations (itl1). The transient testbenches use ngspice's KLU solver, which gives the
 same timepoints and figures as the default solver in top at 2.4 times the speed; the
 noise testbench keeps the default solver, since ngspice runs no .noise under KLU.
-The design failures notes give the attempts and their outcomes.
+The design failures notes give the attempts and their outcomes. The testbenches include
+benches/ramp_steps.spice to step every few ns while the supplies ramp, but its pulse has
+no width and makes no breakpoints in ngspice 45, so it does not do that (signoff/pending).
 
-The cal run at 20 nA in the same CI run gives code 690 against 683 for the bench ratio of
-1.333 (1.07%, limit 2% at tt), with done and valid high, the top plate between -0.047 V
-and 3.317 V, the bottom plate between -0.043 V and 3.442 V, and A at the start of T_u at
--1.57, -1.58 and -1.06 mV in sets 1, 2 and 3. The circuit before the plate short gave
-691. One code is 0.15%, while the budget allows 0.65% for the one-tick errors of the
-counted intervals at 5 MHz, and the plate short moves the edges of the discarded move
-cycles by nanoseconds, so we attribute the step to where the clock ticks fall. Moves wait 38
-ticks after pwm rises (0.76 us at 50 MHz).
+The ratio testbench runs the whole macro from power-up with the upper current a quarter,
+half, twice and four times the lower, their sum 10 nA, at every corner. In the CI run of
+01b4f04 the duty error against the bench-implied duty is 0.14 to 0.29 point over the
+twelve runs, and every run holds at least three complete cycles.
+
+The sequencer takes three capacitances out of its counts, each as a fraction of the
+capacitor as set 1 sees it: the plate charge that follows A and C in T_l of set 1 only,
+the macro's own charge on A in T_u, and that on A and C in T_l. The nodes testbench
+measures them, and `make seq-params` writes them from its tt run into
+rtl/pithue_seq_params.svh (1515, 935 and 1819 in units of 2^-16). The plate term is 23.5,
+22.7 and 24.1 fF at tt, ss_cold and ff_hot, but the constant is a fraction of C_x, whose
+corner spread of ±10% turns it into about ±3 fF at ss_cold and ff_hot, which the model's
+calibration figure carries.
+
+The cal run at 20 nA in the CI run of 01b4f04 gives code 681 against 683 for the bench
+ratio of 1.333 (-0.24%, limit 2% at tt), with done and valid high, the top plate between
+-0.047 V and 3.317 V, the bottom plate between -0.043 V and 3.442 V, and A at the start
+of T_u at -1.86, 0.20 and -0.97 mV in sets 1, 2 and 3. From the same run's pwm edges the
+sequencer's formula gives 682.2 (-0.07%, the residual that no correction explains),
+714.5 without the plate term, 674.5 without the node correction and 706.3 with neither.
+The step from 682.2 to 681 is where the 5 MHz clock ticks fall. Moves wait 38 ticks after
+pwm rises (0.76 us at 50 MHz).
 
 Leaving either set, for a move, rst_n or an abort, calcap releases both plates, shorts
 them to each other and holds them so, floating, until a ramp on a bias current ends. Only
 then do the top plate's 200k path and the bottom plate's switch take them to vss, and the
 short opens. The park testbench starts the core in T_l with the supplies up, releases
 rst_n, lets the sequencer move the capacitor across U, and pulls rst_n low again a tenth
-of the way into T_u of set 1, where the capacitor holds nearly vdd. In the same CI run the
-hold lasts 11.1, 14.6 and 7.0 us at tt, ss_cold and ff_hot, both plates stay within
-0.036, 0.059 and 0.033 V of the rails, and A does not move. The decode before the plate
+of the way into T_u of set 1, where the capacitor holds nearly vdd. In the CI run of
+75dd75c the hold lasts 11.1, 14.6 and 7.0 us at tt, ss_cold and ff_hot, and in that of
+01b4f04 both plates stay within 0.036, 0.059 and 0.033 V of the rails. The decode before the plate
 short took the top plate to -1.31 V and A to -0.35 V at tt, in a scratch run of an earlier
 version of the deck with the calcap schematic of commit 5d8f389. A planted fault that leaves
 g5 without its hold input is caught by the park_plates row.
 
-`make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns) was last run
-on the tree of commit a1ce6cf, before the A well and the 20 ns bridge edges, and completed
-with code 693 (1.51%, with ten times the share of fixed time of the 20 nA run), done and
-valid high, the top plate between -0.068 V and 3.297 V, the bottom plate between -0.064 V
-and 3.415 V, and A 1.74, 0.26 and 2.13 mV above vss at the start of T_u in sets 1, 2 and 3.
-It has not been rerun on the present circuit.
+`make cal-top-clock` (50 MHz, 200 nA per diode, cosim delay 50 ns) on the tree of commit
+01b4f04 completes with code 694 (1.66%), done and valid high, the top plate between
+-0.045 V and 3.347 V, the bottom plate between -0.042 V and 3.435 V, and A 2.12, 1.64 and
+2.12 mV above vss at the start of T_u in sets 1, 2 and 3. Its pwm edges give 693.8, a
+residual of 1.63%, which is the fixed time per cycle against a ten times shorter period.
 
 A fine-step reference of the top testbench (`make reference`: 5 ns step against the usual
-period/5000, drawn cells extracted, outside CI) ran on commit 089acfe at tt, ss_cold and
-ff_hot, in 61 minutes on three threads. Its fine runs completed and agree with the
+step, drawn cells extracted, outside CI) ran on commit 089acfe at tt, ss_cold and ff_hot,
+in 61 minutes on three threads, when the usual step was period/5000 (301, 273 and 328 ns
+against the 300 ns of the present rule). It has not been rerun since. Its fine runs completed and agree with the
 usual-step runs of the CI run of 75dd75c in every measured cycle: duty within 0.0005 point
 (ff_hot cycle 1: 43.1364% against 43.1369%), A at the phi_n crossing within 0.0013 mV and
 C within 0.0016 mV. Every reset in them ended normally, with A within 1.5 mV of vss when
@@ -180,15 +214,47 @@ T_u started. doc/crossings.rst holds the short testbenches at the crossings of t
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
 0.059 V of the rails.
 
-The `.ci/run` of commit 75dd75c on a clean clone with an empty HOME passed (exit 0) in
-1663 s (28 minutes) on 8 cores, inside the 30-minute aim, with no other simulation on the
-machine. comparators, ladder and switches end SIGNOFF PASS,
-pithue SIGNOFF OPEN with every failed item on signoff/pending. signoff starts the runs in
-the order of the specification's rows, so the cal testbench (one run at tt, about 21
-minutes, its step bound by the 5 MHz clock's events) starts only after the 33 top runs and
-ends last. Before KLU and the shorter testbenches (doc/failures.rst, "CI over its time
-limit"), the run of 7f5d63b took 82 minutes with two time-outs, and the next was stopped
-at CI's two-hour limit.
+The `.ci/run` of commit 01b4f04 on a clean clone with an empty HOME passed (exit 0) in
+1879 s (31 minutes) on 8 cores, over the 30-minute aim, with no other simulation on the
+machine. comparators, ladder and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with 31 of
+36 items met and every failed item on signoff/pending, both planted faults caught, and the
+141 Tcl tests pass. The model bench (about 15 CPU-minutes per corner, most of it in its
+block runs) and the ratio testbench (about 35 CPU-minutes in all) took the run past 30
+minutes. The run of 75dd75c, before them, took 1663 s. Before KLU and the shorter
+testbenches (doc/failures.rst, "CI over its time limit"), the run of 7f5d63b took 82
+minutes with two time-outs, and the next was stopped at CI's two-hour limit.
+
+## Model
+
+model/pithue_model.sv is a real-number model of the macro with one equation per state.
+T_c lasts t_reset. In T_u, A ramps from its start level at (I_U + i_leak_a)/(C_U + c_a,
+plus the capacitor in set 1) to v_hi, and pwm rises one A_hi delay later. In T_l, C stays
+at vdd for t_hold and then falls with A at (I_L - i_leak_c)/(C_L + c_c + c_a_tl, plus the
+capacitor in set 2 or the plate term in set 1) to v_lo, and pwm falls one C_lo delay later.
+The comparator delays are interpolated in a table against the ramp's slope. The sequencer
+RTL runs in the loop and moves the capacitor.
+
+The model bench (`tclsh scripts/model.tcl`) simulates the blocks at each corner through
+the corner's header and netlist: the nodes testbench at the corner's temperature and at
+70 C, the comparator delays at eight slopes from 200 pA to 200 nA per diode, the reset and
+the hold, and the top testbench for the transistors' duty. scripts/model_blocks.tcl
+writes every parameter into blocks.txt, and the model then runs in Icarus. Its figures
+in the CI run of 01b4f04:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model duty at 5 nA (%) | 43.148 | 43.155 | 43.142 |
+| Transistor duty at 5 nA, top (%) | 43.148 | 43.154 | 43.139 |
+| Model duty error at 5 nA (points) | 0.291 | 0.298 | 0.285 |
+| Model duty error, upper a quarter of lower (points) | 0.207 | 0.229 | 0.188 |
+| Model duty error, upper half of lower (points) | 0.276 | 0.297 | 0.258 |
+| Model duty error, upper twice lower (points) | 0.234 | 0.222 | 0.245 |
+| Model duty error, upper four times lower (points) | 0.151 | 0.129 | 0.170 |
+
+The transistors' errors at the same four ratios (ratio testbench, same CI run) are 0.199,
+0.270, 0.243 and 0.163 point at tt, so model and transistors agree within 0.013 point at
+every ratio there. The 200 nA stretch figure misses, because the fixed time of 2.7 to 5.4 us is
+large against the 42 us period there.
 
 ## Ports
 
@@ -225,6 +291,10 @@ each configuration in signoff/):
 `.ci/run` installs the Debian packages that are missing, builds the netlists, the layouts
 and the sequencer, prints signoff/pending and runs `make test`.
 
+After a change to the core, the switches or calcap, `make seq-params` reruns the nodes
+testbench at tt and rewrites the sequencer's constants in rtl/pithue_seq_params.svh, which
+is committed with its generator.
+
 Four longer jobs run outside CI. `make reference` runs the top testbench at a 5 ns step
 and at its usual step at each corner, `make crossings` runs the short testbenches at the
 crossings of the supply, temperature and process ranges and writes doc/crossings.rst,
@@ -238,7 +308,8 @@ crossings of the supply, temperature and process ranges and writes doc/crossings
 | xschem | leaf cells as xschem schematics |
 | layout | Magic scripts of the drawn blocks |
 | spice | the levels above the leaf cells |
-| rtl | the calibration sequencer and its co-simulation wrapper |
+| rtl | the calibration sequencer, its generated constants and its co-simulation wrapper |
+| model | the real-number model and its Icarus testbench |
 | benches | ngspice testbenches and the photodiode bench model |
 | scripts | Tcl measurements that the testbenches' post steps run, the crossings table and the layout pictures |
 | tests | tcltest tests, their inputs, and the planted faults |
