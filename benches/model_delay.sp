@@ -7,6 +7,9 @@ PITHUE model delay testbench, comparator delay against the slope of the moving n
 * 25 mV or 25 us of ramp from the tap, whichever is less, and the far one twice that.
 .param cu=2p cl=1.5p
 .param upper=1 slope=2500 far=0
+* side=1 runs only the upper side, side=0 only the lower one, side=-1 both
+.param side=-1
+.csparam side_v={side}
 .param distance={(1 + far) * min(0.025, 25u * slope)}
 .param iph={upper ? slope * cu : slope * cl}
 .param v_hi={43 / 66 * vdd} v_lo={23 / 66 * vdd}
@@ -29,6 +32,9 @@ set wr_vecnames
 echo "" > delay_runs.txt
 
 foreach upper 1 0
+  if (side_v >= 0) & (side_v <> $upper)
+    continue
+  end
   foreach slope 80 250 800 2500 8000 25000 80000 160000
     foreach far 0 1
       alterparam upper = $upper

@@ -13,11 +13,13 @@ PITHUE model fixed-time testbench, reset and hold at 5 nA per diode
 .include $ROOT/benches/forced.spice
 
 * STEPS
-* Breakpoints every 1 ns hold the step there from 3 us to 11 us, through the trip, the
-* switching and the first microsecond of the next ramp. The ramps after that only need
-* their crossings of 50 mV and 250 mV, and take 100 ns steps (0.3 mV). A pulse with
-* no width sets no breakpoints in ngspice 45, so each edge and plateau lasts 1 ns.
-.param fine_start=3u fine_stop=11u
+* Breakpoints every 1 ns hold the step there from 3 us to 9 us, through the trip, the
+* switching and the first microsecond of the next ramp. At the three corners the pwm
+* edge comes at 3.9 to 5.5 us and the ramp starts at most 2.1 us after it. The ramps
+* after that only need their crossings of 50 mV and 250 mV, and take 100 ns steps
+* (0.3 mV). A pulse with no width sets no breakpoints in ngspice 45, so each edge and
+* plateau lasts 1 ns.
+.param fine_start=3u fine_stop=9u
 .param tstop={fine_stop + (lower ? 0.3 * cu : 0.3 * cl) / iph}
 vfine fine 0 pulse 0 1 {fine_start} 1n 1n 1n 4n {(fine_stop - fine_start) / 4n}
 rfine fine 0 1k

@@ -12,6 +12,10 @@ PITHUE nodes testbench, charge and leakage that the macro adds to A and C
 * 20 ns keep ngspice from stalling when the comparators switch on the ramps; 5 ns gave
 * the same figures to four digits at the three corners.
 .param part=1
+* leakage_only=1 ends the run after parts 1 and 2, for a run at 70 C that only needs
+* the leakage.
+.param leakage_only=0
+.csparam leakage_only_v={leakage_only}
 .param upper={part == 1 || part == 3}
 .param n0=0 p0={upper ? 1 : 0}
 .param v_hi={43 / 66 * vdd} v_lo={23 / 66 * vdd}
@@ -142,6 +146,9 @@ end
 let leak_c_mean_pa = (leak_c1 + leak_c2 + leak_c3) / 3 * 1e12
 print c_c_ff c_a_tl_ff leak_c_pa leak_c_mean_pa
 set c_lower_value = "$&c_c_ff + $&c_a_tl_ff"
+if leakage_only_v > 0
+  quit
+end
 
 * T_U WITH THE CAPACITOR ACROSS U
 alterparam part=3

@@ -172,8 +172,9 @@ proc blocks::write_parameters {path parameters} {
 
 # RUNNING A DECK
 # The deck's title, the corner's header and netlist, then the deck body. ngspice reads
-# $ROOT in the nested includes from the environment.
-proc blocks::write_deck {path deck header} {
+# $ROOT in the nested includes from the environment. Each name in settings replaces
+# the deck's one line ".param NAME=VALUE" with the given value.
+proc blocks::write_deck {path deck header {settings {}}} {
     variable root
     if {![file readable $deck]} {
         error "no deck at $deck"
@@ -182,6 +183,12 @@ proc blocks::write_deck {path deck header} {
     set lines [split [read $channel] "\n"]
     close $channel
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
+    dict for {name value} $settings {
+        set count [regsub -all -line "^\\.param\\s+$name=\\S+\\s*\$" $body ".param $name=$value" body]
+        if {$count != 1} {
+            error "[file tail $deck]: $count lines set $name, one expected"
+        }
+    }
     set channel [open $path w]
     puts $channel [lindex $lines 0]
     puts $channel ".include $header"
@@ -190,26 +197,42 @@ proc blocks::write_deck {path deck header} {
     close $channel
 }
 
-proc blocks::run_deck {folder deck header} {
+# The block runs of a corner go at once, one ngspice process each in its own folder.
+# They run at a lower priority, so that they only take the cores that other testbenches
+# leave idle and do not slow the long single runs of a whole sign-off.
+proc blocks::start_deck {folder deck header {settings {}}} {
     variable root
     file mkdir $folder
     set name [file rootname [file tail $deck]]
     set path [file join $folder $name.sp]
-    write_deck $path $deck $header
+    write_deck $path $deck $header $settings
     set log [file join $folder $name.log]
-    set started [clock milliseconds]
     set ::env(ROOT) $root
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path << {} > $log 2>@1} message]
+    set failed [catch {open |[list nice -n 10 ngspice -b $path > $log 2>@1] w} channel]
     cd $here
     if {$failed} {
+        error "ngspice did not start on [file tail $path]: $channel"
+    }
+    return [dict create channel $channel path $path log $log started [clock milliseconds]]
+}
+
+proc blocks::finish_deck {job} {
+    set path [dict get $job path]
+    set log [dict get $job log]
+    if {[catch {close [dict get $job channel]} message]} {
         error "ngspice stopped on [file tail $path]: $message (log in $log)"
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "%s: %.0f s" $name $seconds]
+    # The runs are waited for in turn, so the log's last write marks the end of each.
+    set seconds [expr {[file mtime $log] - [dict get $job started] / 1000.0}]
+    puts stderr [format "%s: %.0f s" [file tail [file dirname $path]] $seconds]
     check_log $log
     return $log
+}
+
+proc blocks::run_deck {folder deck header {settings {}}} {
+    return [finish_deck [start_deck $folder $deck $header $settings]]
 }
 
 # The corner's header with another temperature
@@ -228,26 +251,28 @@ proc blocks::header_at {header temperature path} {
 }
 
 # PARTS
-proc blocks::nodes {folder header} {
-    set log [run_deck $folder [file join $blocks::root benches nodes.sp] $header]
+# Each reads the figures of a finished run from its log and files.
+proc blocks::nodes {log} {
     return [read_figures $log {c_a_ff c_c_ff c_a_tl_ff c_x_u_ff c_x_l_ff c_plate_ff
         leak_a_mean_pa leak_c_mean_pa}]
 }
 
-proc blocks::delays {folder header vdd_core} {
-    run_deck $folder [file join $blocks::root benches model_delay.sp] $header
+# The runs of the two sides may lie in separate folders.
+proc blocks::delays {folders vdd_core} {
     set runs {}
-    set channel [open [file join $folder delay_runs.txt] r]
-    foreach line [split [read $channel] "\n"] {
-        if {[string trim $line] eq {}} continue
-        if {[llength $line] != 3} {
-            close $channel
-            error "delay_runs.txt: '$line' is not a side, a slope and a start"
+    foreach folder $folders {
+        set channel [open [file join $folder delay_runs.txt] r]
+        foreach line [split [read $channel] "\n"] {
+            if {[string trim $line] eq {}} continue
+            if {[llength $line] != 3} {
+                close $channel
+                error "delay_runs.txt: '$line' is not a side, a slope and a start"
+            }
+            lassign $line upper slope far
+            dict lappend runs $upper [list $slope $far $folder]
         }
-        lassign $line upper slope far
-        dict lappend runs $upper $slope $far
+        close $channel
     }
-    close $channel
 
     set level [expr {$vdd_core / 2.0}]
     set result {}
@@ -256,7 +281,8 @@ proc blocks::delays {folder header vdd_core} {
             error "no delay runs of side $upper"
         }
         set by_slope {}
-        foreach {slope far} [dict get $runs $upper] {
+        foreach run [dict get $runs $upper] {
+            lassign $run slope far folder
             set table [waveform::read_table [file join $folder delay_${upper}_${slope}_${far}.dat]]
             set measured [trip_delay [waveform::column $table time] [waveform::column $table $node] \
                 [waveform::column $table $tap] [waveform::column $table pwm] $level $direction]
@@ -302,8 +328,7 @@ proc blocks::single_edge {times pwm level direction run} {
     return [lindex $edges 0]
 }
 
-proc blocks::fixed_times {folder header} {
-    run_deck $folder [file join $blocks::root benches model_fixed.sp] $header
+proc blocks::fixed_times {folder} {
     set settings [waveform::read_settings [file join $folder fixed.txt]]
     foreach name {fine_start fine_stop vdd vdd_core} {
         if {![dict exists $settings $name]} {
@@ -335,9 +360,8 @@ proc blocks::fixed_times {folder header} {
         t_hold [expr {$lower_start - $rise}] c_start [expr {$vdd - $c_rest}]]
 }
 
-proc blocks::duty {folder header} {
+proc blocks::duty {folder} {
     variable root
-    run_deck $folder [file join $root benches top.sp] $header
     set log [file join $folder top_figures.log]
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $folder
@@ -361,19 +385,51 @@ proc blocks::main {} {
     set vdd $::env(SIGNOFF_VDD)
     set temperature $::env(SIGNOFF_TEMP)
 
-    # NODE CHARGE AND LEAKAGE
-    # The frequency figure takes the leakage at 70 C at every corner.
-    set nodes [nodes [file join $folder blocks_nodes] $header]
+    # BLOCK RUNS
+    # The frequency figure takes the leakage at 70 C at every corner, for which parts 1
+    # and 2 of the nodes testbench suffice.
+    set benches [file join $blocks::root benches]
+    set jobs [dict create]
+    dict set jobs nodes [start_deck [file join $folder blocks_nodes] \
+        [file join $benches nodes.sp] $header]
+    if {$temperature != 70} {
+        set hot_header [header_at $header 70 [file join $folder header_70.spice]]
+        dict set jobs hot [start_deck [file join $folder blocks_nodes_70] \
+            [file join $benches nodes.sp] $hot_header {leakage_only 1}]
+    }
+    foreach side {1 0} {
+        dict set jobs delay_$side [start_deck [file join $folder blocks_delay_$side] \
+            [file join $benches model_delay.sp] $header [list side $side]]
+    }
+    dict set jobs fixed [start_deck [file join $folder blocks_fixed] \
+        [file join $benches model_fixed.sp] $header]
+    dict set jobs top [start_deck [file join $folder blocks_top] \
+        [file join $benches top.sp] $header]
+
+    # Every run is waited for before the first failure is raised.
+    set logs [dict create]
+    set failures {}
+    dict for {name job} $jobs {
+        if {[catch {finish_deck $job} result]} {
+            lappend failures $result
+        } else {
+            dict set logs $name $result
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "\n"]
+    }
+
+    set nodes [nodes [dict get $logs nodes]]
     if {$temperature == 70} {
         set hot $nodes
     } else {
-        set hot_header [header_at $header 70 [file join $folder header_70.spice]]
-        set hot [nodes [file join $folder blocks_nodes_70] $hot_header]
+        set hot [read_figures [dict get $logs hot] {leak_a_mean_pa leak_c_mean_pa}]
     }
-
-    set delays [delays [file join $folder blocks_delay] $header $::env(SIGNOFF_VDD_CORE)]
-    set fixed [fixed_times [file join $folder blocks_fixed] $header]
-    set duty [duty [file join $folder blocks_top] $header]
+    set delays [delays [list [file join $folder blocks_delay_1] [file join $folder blocks_delay_0]] \
+        $::env(SIGNOFF_VDD_CORE)]
+    set fixed [fixed_times [file join $folder blocks_fixed]]
+    set duty [duty [file join $folder blocks_top]]
 
     set parameters [dict create \
         vdd $vdd \

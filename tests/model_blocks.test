@@ -238,6 +238,37 @@ test header-no-temperature {a header without .temp fails} -setup {
     removeFile header.spice
 } -returnCodes error -match glob -result {*0 .temp lines, one expected}
 
+# DECK SETTINGS
+test deck-setting {a setting replaces the deck's own .param line} -setup {
+    set deck [makeFile "Title line\n.param side=-1\n.param sided=2\n.include \$ROOT/x.spice" deck.sp]
+    set path [file join [temporaryDirectory] written.sp]
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    blocks::write_deck $path $deck header.spice {side 0}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text
+} -cleanup {
+    removeFile deck.sp
+    file delete $path
+    unset ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result "Title line\n.include header.spice\n.include cells.spice\n.param side=0\n.param sided=2\n.include $root/x.spice\n\n"
+
+test deck-setting-missing {a setting that the deck does not have fails} -setup {
+    set deck [makeFile "Title line\n.param upper=1 side=-1" deck.sp]
+    set saved [array get ::env SIGNOFF_NETLIST]
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    blocks::write_deck [file join [temporaryDirectory] written.sp] $deck header.spice {side 0}
+} -cleanup {
+    removeFile deck.sp
+    unset ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -returnCodes error -match glob -result {deck.sp: 0 lines set side, one expected}
+
 # COMMAND
 test command-no-corner {the command fails outside a corner run} -body {
     set saved [array get ::env SIGNOFF_*]

@@ -235,10 +235,13 @@ The comparator delays are interpolated in a table against the ramp's slope. The 
 RTL runs in the loop and moves the capacitor.
 
 The model bench (`tclsh scripts/model.tcl`) simulates the blocks at each corner through
-the corner's header and netlist: the nodes testbench at the corner's temperature and at
-70 C, the comparator delays at eight slopes from 200 pA to 200 nA per diode, the reset and
-the hold, and the top testbench for the transistors' duty. scripts/model_blocks.tcl
-writes every parameter into blocks.txt, and the model then runs in Icarus. Its figures
+the corner's header and netlist: the nodes testbench at the corner's temperature and its
+leakage parts at 70 C, the comparator delays at eight slopes from 200 pA to 200 nA per
+diode on each side, the reset and the hold, and the top testbench for the transistors'
+duty. scripts/model_blocks.tcl starts these six runs at once, one single-threaded
+ngspice process each at nice 10, so that in a whole sign-off they only take cores that
+the other testbenches leave idle, and writes every parameter into blocks.txt. The model then runs in
+Icarus. Its figures
 in the CI run of 01b4f04:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -255,6 +258,18 @@ The transistors' errors at the same four ratios (ratio testbench, same CI run) a
 0.270, 0.243 and 0.163 point at tt, so model and transistors agree within 0.013 point at
 every ratio there. The 200 nA stretch figure misses, because the fixed time of 2.7 to 5.4 us is
 large against the 42 us period there.
+
+A planted fault places MTV, the top plate's switch to its park path, on the kit's
+thin-oxide NMOS. It is off in sets 1 and 2, and its leakage there moves the plate term
+and the set-2 capacitance that the nodes testbench measures. The model's calibration
+error then reads 19.0%, 5.9% and 74.9% at tt, ss_cold and ff_hot (signoff sim of the
+model bench on a patched copy, drawn cells extracted), so calibration_model catches it.
+The frequency figure does not move, since the switch is on in park. The same slip on
+MTCN, the top plate's switch to C, leaks about 9 nA out of C at ff_hot and 70 C, and the
+characterisation stops there because the leakage bends the ramps of the delay runs. At
+the minimum length of 0.45 um instead of 1 um, MTCN and MBCN together leak 11 pA out of C
+at ff_hot and 70 C (nodes testbench on a patched copy), which moves the frequency figure
+by about 2.4% at 200 pA and leaves it within its 3% by estimate.
 
 ## Ports
 
