@@ -214,15 +214,31 @@ T_u started. doc/crossings.rst holds the short testbenches at the crossings of t
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
 0.059 V of the rails.
 
-The `.ci/run` of commit 01b4f04 on a clean clone with an empty HOME passed (exit 0) in
-1879 s (31 minutes) on 8 cores, over the 30-minute aim, with no other simulation on the
-machine. comparators, ladder and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with 31 of
-36 items met and every failed item on signoff/pending, both planted faults caught, and the
-141 Tcl tests pass. The model bench (about 15 CPU-minutes per corner, most of it in its
-block runs) and the ratio testbench (about 35 CPU-minutes in all) took the run past 30
-minutes. The run of 75dd75c, before them, took 1663 s. Before KLU and the shorter
-testbenches (doc/failures.rst, "CI over its time limit"), the run of 7f5d63b took 82
-minutes with two time-outs, and the next was stopped at CI's two-hour limit.
+The `.ci/run` of commit fe5168e on a clean clone with an empty HOME passed (exit 0) in
+2669 s (44 minutes) on 8 cores, with no other simulation on the machine. comparators,
+ladder and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with 31 of 36 items met and
+every failed item on signoff/pending, all three planted faults caught, and the 147 Tcl
+tests pass. Every figure of the rows equals that of the run of 01b4f04. The run is over
+the 30-minute aim, and with the present testbenches it cannot meet it:
+
+- pithue's spec check took 2094 s. The rows that come first in the specification fill
+  the 8 slots with the 33 top runs (three corners and 30 samples), so the cal run, one
+  thread of 1254 s, only started 573 s after the start of CI and ended at 1827 s. The
+  runs together held their slots for about 16,200 s, which on 8 cores is about 2030 s.
+- The fault check then took 534 s, almost all of it the model bench at three corners on
+  the copy with the model fault.
+- The run of 7f5d63b took 82 minutes, and KLU and shorter testbenches brought that of
+  75dd75c to 28 minutes (Design failures, "CI over its time limit"). The model bench and
+  the ratio testbench took the run of 01b4f04 to 31 minutes and that of fd32775 to 36.
+  In fe5168e the model's block runs go at once at a lower priority, its 70 C nodes run
+  stops after the leakage, its fine window is 2 us shorter and its delay runs are split
+  by side. The three corners of the model bench then took 9.3 minutes together on 8
+  cores, beside a fourth model run on a patched copy (signoff sim outside CI), where the
+  block runs of one corner alone had taken 13 to 17 minutes one after another. The model
+  fault's three model runs still add the 534 s above.
+
+Even with every other run fitted beside cal, cal would end 1827 s into CI and the fault
+check would follow, about 40 minutes in all.
 
 ## Model
 
