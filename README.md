@@ -236,6 +236,11 @@ the 30-minute aim, and with the present testbenches it cannot meet it:
   cores, beside a fourth model run on a patched copy (signoff sim outside CI), where the
   block runs of one corner alone had taken 13 to 17 minutes one after another. The model
   fault's three model runs still add the 534 s above.
+- Most of a whole-macro run goes to evaluating the kit's transistor models at steps that
+  the step rule sets (21,000 of the 27,800 time points of top at tt), so we tried a looser
+  reltol on top, outside CI. At reltol=1e-3 ngspice stopped with "timestep too small" at
+  3.89 ms at tt. At reltol=3e-4 tt and ss_cold gave the same duty error to 0.0001 point
+  with 8% fewer time points at tt, and ff_hot stopped at 1.67 ms. reltol stays at 1e-4.
 
 Even with every other run fitted beside cal, cal would end 1827 s into CI and the fault
 check would follow, about 40 minutes in all.
