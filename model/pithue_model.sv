@@ -42,37 +42,38 @@ module pithue_model (
   );
 
   // PARAMETER LOADING
-  function automatic real block(string name);
+  // The testbench reads its own settings through this too.
+  function automatic real plusarg(string name);
     real value;
     if (!$value$plusargs({name, "=%g"}, value))
-      $fatal(1, "block parameter %s is missing", name);
+      $fatal(1, "plusarg +%s= is missing", name);
     return value;
   endfunction
 
   task automatic load_blocks();
-    vdd      = block("vdd");
-    v_hi     = block("v_hi");
-    v_lo     = block("v_lo");
-    c_a      = block("c_a");
-    c_c      = block("c_c");
-    c_a_tl   = block("c_a_tl");
-    c_x_u    = block("c_x_u");
-    c_x_l    = block("c_x_l");
-    c_plate  = block("c_plate");
-    i_leak_a = block("i_leak_a");
-    i_leak_c = block("i_leak_c");
-    a_start  = block("a_start");
-    c_start  = block("c_start");
-    t_reset  = block("t_reset");
-    t_hold   = block("t_hold");
+    vdd      = plusarg("vdd");
+    v_hi     = plusarg("v_hi");
+    v_lo     = plusarg("v_lo");
+    c_a      = plusarg("c_a");
+    c_c      = plusarg("c_c");
+    c_a_tl   = plusarg("c_a_tl");
+    c_x_u    = plusarg("c_x_u");
+    c_x_l    = plusarg("c_x_l");
+    c_plate  = plusarg("c_plate");
+    i_leak_a = plusarg("i_leak_a");
+    i_leak_c = plusarg("i_leak_c");
+    a_start  = plusarg("a_start");
+    c_start  = plusarg("c_start");
+    t_reset  = plusarg("t_reset");
+    t_hold   = plusarg("t_hold");
 
     if (!$value$plusargs("delay_points=%d", delay_points) ||
         delay_points < 2 || delay_points > MAX_POINTS)
       $fatal(1, "delay table needs 2 to %0d points", MAX_POINTS);
     for (int i = 0; i < delay_points; i++) begin
-      delay_slopes[i] = block($sformatf("delay_slope_%0d", i));
-      delay_a[i]      = block($sformatf("delay_a_%0d", i));
-      delay_c[i]      = block($sformatf("delay_c_%0d", i));
+      delay_slopes[i] = plusarg($sformatf("delay_slope_%0d", i));
+      delay_a[i]      = plusarg($sformatf("delay_a_%0d", i));
+      delay_c[i]      = plusarg($sformatf("delay_c_%0d", i));
       if (delay_slopes[i] <= 0.0 || (i > 0 && delay_slopes[i] <= delay_slopes[i-1]))
         $fatal(1, "delay slopes must be positive and ascending");
     end

@@ -18,13 +18,6 @@ module pithue_model_tb;
     .clk, .rst_n, .c_u, .c_l, .i_u, .i_l, .pwm, .code, .done, .valid
   );
 
-  function automatic real setting(string name);
-    real value;
-    if (!$value$plusargs({name, "=%g"}, value))
-      $fatal(1, "setting %s is missing", name);
-    return value;
-  endfunction
-
   // FREE CYCLING
   // rst_n stays low and clk still. Cycles run from pwm rise to pwm rise, and the
   // first one is skipped.
@@ -91,17 +84,17 @@ module pithue_model_tb;
 
   // TIME LIMIT
   initial begin
-    stop = setting("stop");
+    stop = model.plusarg("stop");
     #(stop);
     $display("result timeout 1");
     $fatal(1, "no result after %g s of simulated time", stop);
   end
 
   initial begin
-    c_u = setting("c_u");
-    c_l = setting("c_l");
-    i_u = setting("i_u");
-    i_l = setting("i_l");
+    c_u = model.plusarg("c_u");
+    c_l = model.plusarg("c_l");
+    i_u = model.plusarg("i_u");
+    i_l = model.plusarg("i_l");
     if (!$value$plusargs("case=%s", run_case))
       $fatal(1, "setting case is missing");
 
@@ -112,7 +105,7 @@ module pithue_model_tb;
     end else if (run_case == "join") begin
       if (!$value$plusargs("side=%s", side) || !(side == "u" || side == "l"))
         $fatal(1, "setting side must be u or l");
-      joining(side, setting("join_delay"));
+      joining(side, model.plusarg("join_delay"));
     end else if (run_case == "cal")
       calibration();
     else

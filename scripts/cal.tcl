@@ -60,12 +60,7 @@ proc cal::code {times plate node_upper node_lower} {
 # CONSTANTS OF THE RTL
 # The generated header holds them times 2^16.
 proc cal::constants {path} {
-    if {![file readable $path]} {
-        error "no constants at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [waveform::read_text $path constants]
     set constants {}
     foreach name {BOTTOM_PLATE NODE_UPPER NODE_LOWER} {
         if {![regexp "`define PITHUE_SEQ_$name (\\d+)\n" $text -> value]} {

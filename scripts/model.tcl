@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval model {
     variable scalars {
         vdd temp v_hi v_lo c_a c_c c_a_tl c_x_u c_x_l c_plate
@@ -30,12 +32,7 @@ proc model::is_number {text} {
 proc model::read_blocks {path} {
     variable scalars
     variable tables
-    if {![file readable $path]} {
-        error "no blocks file at $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [waveform::read_text $path "blocks file"] "\n"]
 
     set blocks {}
     set number 0

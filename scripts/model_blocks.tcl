@@ -19,12 +19,7 @@ namespace eval blocks {
 
 # ngspice exits 0 after most failures, so its log is searched for them.
 proc blocks::check_log {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [waveform::read_text $path log]
     set number 0
     foreach line [split $text "\n"] {
         incr number
@@ -43,13 +38,7 @@ proc blocks::read_figures {path names} {
 
 # The same from the output of a measurement script, which has no ngspice log to search
 proc blocks::script_figures {path names} {
-    if {![file readable $path]} {
-        error "no output at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [parse_figures $path $text $names]
+    return [parse_figures $path [waveform::read_text $path output] $names]
 }
 
 proc blocks::parse_figures {path text names} {
@@ -176,12 +165,7 @@ proc blocks::write_parameters {path parameters} {
 # the deck's one line ".param NAME=VALUE" with the given value.
 proc blocks::write_deck {path deck header {settings {}}} {
     variable root
-    if {![file readable $deck]} {
-        error "no deck at $deck"
-    }
-    set channel [open $deck r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [waveform::read_text $deck deck] "\n"]
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
     dict for {name value} $settings {
         set count [regsub -all -line "^\\.param\\s+$name=\\S+\\s*\$" $body ".param $name=$value" body]
@@ -237,9 +221,7 @@ proc blocks::run_deck {folder deck header {settings {}}} {
 
 # The corner's header with another temperature
 proc blocks::header_at {header temperature path} {
-    set channel [open $header r]
-    set text [read $channel]
-    close $channel
+    set text [waveform::read_text $header header]
     set count [regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temperature" text]
     if {$count != 1} {
         error "$header: $count .temp lines, one expected"
@@ -261,17 +243,15 @@ proc blocks::nodes {log} {
 proc blocks::delays {folders vdd_core} {
     set runs {}
     foreach folder $folders {
-        set channel [open [file join $folder delay_runs.txt] r]
-        foreach line [split [read $channel] "\n"] {
+        set path [file join $folder delay_runs.txt]
+        foreach line [split [waveform::read_text $path "list of delay runs"] "\n"] {
             if {[string trim $line] eq {}} continue
             if {[llength $line] != 3} {
-                close $channel
-                error "delay_runs.txt: '$line' is not a side, a slope and a start"
+                error "$path: '$line' is not a side, a slope and a start"
             }
             lassign $line upper slope far
             dict lappend runs $upper [list $slope $far $folder]
         }
-        close $channel
     }
 
     set level [expr {$vdd_core / 2.0}]
@@ -389,26 +369,28 @@ proc blocks::main {} {
     # The frequency figure takes the leakage at 70 C at every corner, for which parts 1
     # and 2 of the nodes testbench suffice.
     set benches [file join $blocks::root benches]
-    set jobs [dict create]
-    dict set jobs nodes [start_deck [file join $folder blocks_nodes] \
-        [file join $benches nodes.sp] $header]
+    set runs [list nodes blocks_nodes nodes.sp $header {}]
     if {$temperature != 70} {
         set hot_header [header_at $header 70 [file join $folder header_70.spice]]
-        dict set jobs hot [start_deck [file join $folder blocks_nodes_70] \
-            [file join $benches nodes.sp] $hot_header {leakage_only 1}]
+        lappend runs hot blocks_nodes_70 nodes.sp $hot_header {leakage_only 1}
     }
     foreach side {1 0} {
-        dict set jobs delay_$side [start_deck [file join $folder blocks_delay_$side] \
-            [file join $benches model_delay.sp] $header [list side $side]]
+        lappend runs delay_$side blocks_delay_$side model_delay.sp $header [list side $side]
     }
-    dict set jobs fixed [start_deck [file join $folder blocks_fixed] \
-        [file join $benches model_fixed.sp] $header]
-    dict set jobs top [start_deck [file join $folder blocks_top] \
-        [file join $benches top.sp] $header]
+    lappend runs fixed blocks_fixed model_fixed.sp $header {} top blocks_top top.sp $header {}
 
-    # Every run is waited for before the first failure is raised.
-    set logs [dict create]
+    # Every run that started is waited for before the first failure is raised.
+    set jobs [dict create]
     set failures {}
+    foreach {name run_folder deck run_header settings} $runs {
+        if {[catch {start_deck [file join $folder $run_folder] [file join $benches $deck] \
+                $run_header $settings} job]} {
+            lappend failures $job
+            break
+        }
+        dict set jobs $name $job
+    }
+    set logs [dict create]
     dict for {name job} $jobs {
         if {[catch {finish_deck $job} result]} {
             lappend failures $result

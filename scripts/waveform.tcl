@@ -1,20 +1,27 @@
 # Edge and duty measurements on ngspice wrdata tables
 
 namespace eval waveform {
-    namespace export read_table column difference crossings last_crossing departure \
-        cycles duty mean value_at
+    namespace export read_text read_table column difference crossings last_crossing \
+        departure cycles duty mean value_at
+}
+
+# READ A FILE
+# what names the file in the error, for example "log" or "deck"
+proc waveform::read_text {path what} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # READ A TABLE
 # The deck writes it with wr_singlescale and wr_vecnames, so the first line
 # holds the names and every other line the same number of values.
 proc waveform::read_table {path} {
-    if {![file readable $path]} {
-        error "no table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [read_text $path table]] "\n"]
 
     set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
     if {[llength $names] < 2} {
@@ -212,19 +219,13 @@ proc waveform::value_at {times values time} {
 # BENCH SETTINGS
 # Lines of "name value" that a deck echoes beside its table
 proc waveform::read_settings {path} {
-    if {![file readable $path]} {
-        error "no settings at $path"
-    }
-    set channel [open $path r]
     set settings {}
-    foreach line [split [read $channel] "\n"] {
+    foreach line [split [read_text $path settings] "\n"] {
         if {[string trim $line] eq {}} continue
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
             error "$path: '$line' is not a name and a number"
         }
         dict set settings {*}$line
     }
-    close $channel
     return $settings
 }

@@ -101,6 +101,18 @@ test value-at {interpolated value} -body {
     format %.3f [waveform::value_at {0 1 2} {0 10 30} 1.5]
 } -result 20.000
 
+test text-whole {the whole file, lines and all} -setup {
+    set path [makeFile "first\nsecond" text.txt]
+} -body {
+    waveform::read_text $path log
+} -cleanup {
+    removeFile text.txt
+} -result "first\nsecond\n"
+
+test text-missing {a missing file fails and is named in the error} -body {
+    waveform::read_text [file join [temporaryDirectory] none.log] log
+} -returnCodes error -match glob -result {no log at */none.log}
+
 test table-missing {a missing table fails} -body {
     waveform::read_table [file join [temporaryDirectory] none.dat]
 } -returnCodes error -match glob -result {no table at*}

@@ -233,8 +233,9 @@ the 30-minute aim, and with the present testbenches it cannot meet it:
   In fe5168e the model's block runs go at once at a lower priority, its 70 C nodes run
   stops after the leakage, its fine window is 2 us shorter and its delay runs are split
   by side. The three corners of the model bench then took 9.3 minutes together on 8
-  cores, beside a fourth model run on a patched copy (signoff sim outside CI), where the
-  block runs of one corner alone had taken 13 to 17 minutes one after another. The model
+  cores, beside a fourth model run on a patched copy, and tt alone took 3.6 minutes
+  (signoff sim outside CI), where the block runs of one corner alone had taken 13 to 17
+  minutes one after another. The model
   fault's three model runs still add the 534 s above.
 - Most of a whole-macro run goes to evaluating the kit's transistor models at steps that
   the step rule sets (21,000 of the 27,800 time points of top at tt), so we tried a looser
