@@ -214,12 +214,14 @@ T_u started. doc/crossings.rst holds the short testbenches at the crossings of t
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
 0.059 V of the rails.
 
-The `.ci/run` of commit fe5168e on a clean clone with an empty HOME passed (exit 0) in
-2669 s (44 minutes) on 8 cores, with no other simulation on the machine. comparators,
+The `.ci/run` of commit 6be5f2e on a clean clone with an empty HOME passed (exit 0) in
+2659 s (44 minutes) on 8 cores, with no other simulation on the machine. comparators,
 ladder and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with 31 of 36 items met and
-every failed item on signoff/pending, all three planted faults caught, and the 147 Tcl
+every failed item on signoff/pending, all three planted faults caught, and the 149 Tcl
 tests pass. Every figure of the rows equals that of the run of 01b4f04. The run is over
-the 30-minute aim, and with the present testbenches it cannot meet it:
+the 30-minute aim, and with the present testbenches it cannot meet it. The figures below
+are from the run of fe5168e (2669 s), and the run of 6be5f2e differs from it by under a
+minute in each:
 
 - pithue's spec check took 2094 s. The rows that come first in the specification fill
   the 8 slots with the 33 top runs (three corners and 30 samples), so the cal run, one
