@@ -297,3 +297,9 @@ unequal ratios alongside. Its cases and fixes follow.
        four times the lower (sum 10 nA) at every corner. Every run completes, and the
        worst duty error is 0.29 point (signoff sim of ratio).
      - rows ratio_function and ratio_duty_error at every corner and ratio
+   * - 24
+     - A vdd ramp longer than 10 us can start the first pwm cycles, and a calibration set
+       released meanwhile, below 3.0 V, where both read wrong.
+     - moderate
+     - The README says when pwm is valid and when to release rst_n.
+     - none

@@ -12,6 +12,11 @@ shorted to the well, and the lower junction alone discharges both from vdd down 
 reset phase brings A back to vss and C to vdd, and the cycle repeats. pwm is high while the
 lower junction discharges, so its duty cycle is T_l/(T_u + T_l).
 
+A pwm cycle is valid only if it starts (pwm rises) after vdd has settled within 3.0 to
+3.6 V. While vdd ramps, C lifts A through C_U. With a ramp slower than the testbenches'
+10 us, the first one or two cycles after power-up therefore start with vdd below its
+range, and their duty is wrong.
+
 ```
              vdd                                     vdd_core
               |                                          |
@@ -299,13 +304,13 @@ by about 2.4% at 200 pA and leaves it within its 3% by estimate.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vdd | supply | 3.0 to 3.6 V | analog supply. pwm and the calibration are valid only after vdd has settled within 3.0 to 3.6 V. |
 | vdd_core | supply | 1.08 to 1.32 V | logic supply |
 | vss | ground | 0 V | ground and substrate |
 | a | analog | vss to vdd | photodiode p+ anode |
 | c | analog | vss to vdd | photodiode n-well |
 | clk | input | vdd_core | sequencer clock, 5 MHz in the cal testbench, up to 50 MHz |
-| rst_n | input | vdd_core | sequencer reset, active low |
+| rst_n | input | vdd_core | sequencer reset, active low. Release it only after vdd has settled within 3.0 to 3.6 V. A set that starts while vdd ramps gives a wrong code with valid high. |
 | pwm | output | vdd_core | high during T_l |
 | code[9:0] | output | vdd_core | C_U/C_L times 512 |
 | done | output | vdd_core | code is final |
