@@ -219,20 +219,20 @@ T_u started. doc/crossings.rst holds the short testbenches at the crossings of t
 there, leakage into A at ff_hot_low with 0.60 pA and the park testbench's plates within
 0.059 V of the rails.
 
-The `.ci/run` of commit 6be5f2e on a clean clone with an empty HOME passed (exit 0) in
-2659 s (44 minutes) on 8 cores, with no other simulation on the machine. comparators,
+The `.ci/run` of commit adf5252 on a clean clone with an empty HOME passed (exit 0) in
+2418 s (40 minutes) on 8 cores, with no other simulation on the machine. comparators,
 ladder and switches end SIGNOFF PASS, pithue SIGNOFF OPEN with 31 of 36 items met and
 every failed item on signoff/pending, all three planted faults caught, and the 149 Tcl
 tests pass. Every figure of the rows equals that of the run of 01b4f04. The run is over
-the 30-minute aim, and with the present testbenches it cannot meet it. The figures below
-are from the run of fe5168e (2669 s), and the run of 6be5f2e differs from it by under a
-minute in each:
+the 30-minute aim, and with the present testbenches it cannot meet it:
 
-- pithue's spec check took 2094 s. The rows that come first in the specification fill
-  the 8 slots with the 33 top runs (three corners and 30 samples), so the cal run, one
-  thread of 1254 s, only started 573 s after the start of CI and ended at 1827 s. The
-  runs together held their slots for about 16,200 s, which on 8 cores is about 2030 s.
-- The fault check then took 534 s, almost all of it the model bench at three corners on
+- pithue's spec check took 1961 s. The specification's rows start with the longest runs,
+  so the cal run (one thread) started 33 s into CI beside the model bench and the 33 top
+  runs (three corners and 30 samples), and ended at 1224 s. The shorter testbenches
+  followed the top runs and the last ended at 1991 s. The runs together held their slots
+  for about 15,200 s, which on 8 cores is about 1900 s, so the spec check is now bounded
+  by its total work and no longer by the cal run.
+- The fault check then took 422 s, almost all of it the model bench at three corners on
   the copy with the model fault.
 - The run of 7f5d63b took 82 minutes, and KLU and shorter testbenches brought that of
   75dd75c to 28 minutes (Design failures, "CI over its time limit"). The model bench and
@@ -242,16 +242,13 @@ minute in each:
   by side. The three corners of the model bench then took 9.3 minutes together on 8
   cores, beside a fourth model run on a patched copy, and tt alone took 3.6 minutes
   (signoff sim outside CI), where the block runs of one corner alone had taken 13 to 17
-  minutes one after another. The model
-  fault's three model runs still add the 534 s above.
+  minutes one after another. The run of 6be5f2e took 2659 s, when the rows put the top
+  runs ahead of the cal run, which then started 573 s into CI and ended at 1827 s.
 - Most of a whole-macro run goes to evaluating the kit's transistor models at steps that
   the step rule sets (21,000 of the 27,800 time points of top at tt), so we tried a looser
   reltol on top, outside CI. At reltol=1e-3 ngspice stopped with "timestep too small" at
   3.89 ms at tt. At reltol=3e-4 tt and ss_cold gave the same duty error to 0.0001 point
   with 8% fewer time points at tt, and ff_hot stopped at 1.67 ms. reltol stays at 1e-4.
-
-Even with every other run fitted beside cal, cal would end 1827 s into CI and the fault
-check would follow, about 40 minutes in all.
 
 ## Model
 
