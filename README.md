@@ -301,7 +301,7 @@ by about 2.4% at 200 pA and leaves it within its 3% by estimate.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | analog supply. pwm and the calibration are valid only after vdd has settled within 3.0 to 3.6 V. |
+| vdd | supply | 3.0 to 3.6 V | analog supply |
 | vdd_core | supply | 1.08 to 1.32 V | logic supply |
 | vss | ground | 0 V | ground and substrate |
 | a | analog | vss to vdd | photodiode p+ anode |
